@@ -1,0 +1,43 @@
+PYTHON ?= python3
+XSCHEM ?= xschem
+SIGNOFF ?= signoff
+
+CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair
+
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# The kit's symbols carry an lvs_format (L, W, nf and m only). undo_type memory keeps parallel
+# runs from failing now and then, and an empty bespice_listen_port stops each run opening port 2022.
+XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set top_subckt 1; set lvs_netlist 1; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}'
+
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+EASEL_SOURCES = $(wildcard easel/*.py easel/cells/*.py)
+
+.PHONY: all test check clean
+.DELETE_ON_ERROR:
+
+all: $(NETLISTS) $(LAYOUTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder, so it is made first.
+# The netlist is written beside the target and kept only if it holds the cell's .subckt.
+build/xschem/%.spice: xschem/%.sch
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p "$$HOME/.xschem" $(@D)
+	$(XSCHEM) $(XSCHEM_FLAGS) -o $(@D) -N $(@F).tmp $<
+	@grep -q '^\.subckt $* ' $@.tmp || { echo "$@: no .subckt $* in the netlist" >&2; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+build/gds/%.gds: $(EASEL_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m easel.cells $* $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	$(SIGNOFF) run signoff/level_shifter.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,231 @@
+Design review
+=============
+
+This table holds the findings from readings of the plan for the MUX-driven
+level shifter against its specification (``signoff/level_shifter.limits.toml``).
+Each row gives the failing case with its key numbers, the severity, the fix
+that the plan now carries (or the reason for none) and the test or run that
+covers it. Findings made by more than one reading are merged, and the severity
+is as the readings judged it. The figures in the first table come from quick
+device-level ngspice runs, with no layout and no extraction.
+
+The library primitives and four small cells (``guard_ring_nfet``,
+``guard_ring_pfet``, ``pmos_mirror_group`` and ``latch_pair``) exist so far.
+A row whose covering bench, row or run does not exist yet says so, and names
+what will cover it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 34 8 24 18
+
+   * - id
+     - title
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - The turn-on slew is benched in its easiest state
+     - On a turn-on slew HSG sits on the Miller plateau 1.5 to 3 V above
+       VSSH, and a select tripping at 2.25 to 2.5 V read it as low, so the
+       reset pair worked against S1. The smallest latch differential fell from
+       4.53 V (HSG at VDDH) to 1.79 V at tt and 0.94 V at ss_hot.
+     - serious
+     - The bench holds HSG at VSSH plus a 1.5 V plateau through the slews
+       that the switch makes, and drives HSG from the delayed state, never
+       from VOUT. The HSG receiver is buffered, with hysteresis and a rising
+       threshold below 1.5 V at every corner.
+     - Not built yet: the cmti_high_rise and cmti_low_fall rows at plateau
+       1.5 V, and a receiver threshold run at every corner.
+   * - DR-2
+     - The latch was sized small to catch the doubled-mirror fault
+     - The plan made the latch as small as the CMTI rows allow so that the
+       fault could be caught. That puts the clean weak case near upset on
+       purpose, which the specification forbids.
+     - serious
+     - The latch is sized for the rows with margin and for least energy, and
+       the fault is planted as it comes.
+     - Not built yet: the sizing record in ``doc/`` and the doubled-mirror
+       fault entry or its listed miss.
+   * - DR-3
+     - Doubling a mirror does not double the injection
+     - In the weak case at tt, doubling PM3 from W 10 to W 20 lowered the VY
+       charge from 24.9 to 18.2 fC, because the extra gate loads the diode
+       node. With a minimum latch, doubling PM3, PM4, NM3 or NM4 still left a
+       differential of at least 1.04 V at sf_hot.
+     - serious
+     - All eight single doublings are simulated against the extracted block
+       before the fault is written, and the device and row are taken from
+       that table (NM8 against cmti_high_rise first). If none fails, the fault
+       stays as a listed miss with its margins.
+     - Not built yet: the doubling table in ``doc/`` and the ``[[fault]]``
+       entry.
+   * - DR-4
+     - The noise model was C times dv/dt per mirror copy
+     - The drain node is about 6 fF, and the 5 V step divides with the mirror
+       gate capacitance to VDDH. One mirrored copy peaked at 47 uA with an
+       idle diode and 170 to 190 uA after a recent pulse, not 0.3 to 0.5 mA,
+       and the weak-case charge was largest at ff_cold (43 fC against 22 fC
+       at ss_hot).
+     - serious
+     - The noise section uses the divider model. Hand checks compare C times
+       dv/dt with the drain displacement current only, and the mirrored peak
+       with the diode current at its pre-slew Vsg plus the kick. The 40
+       mismatch samples also run at the extreme corners.
+     - Not built yet: the hand-check test and release1:study:corner_mismatch.
+   * - DR-5
+     - The cmti bench slewed on the most favourable history
+     - A slew soon after the setting edge finds the side that fired last
+       still holding its state through a conducting diode. The VY charge was
+       7.1 fC 10 ns after a reset and 25.7 fC with both diodes idle, which is
+       the real dead-time case.
+     - serious
+     - Each slew case runs long after the last edge (idle) and just after
+       one, and the row takes the worse.
+     - Not built yet: every locked cmti row.
+   * - DR-6
+     - Fault runs could not probe inner nets
+     - Under a layout fault signoff probes only nets labelled in the top
+       cell. VX, VY and the pulldown drains were unlabelled, so the fault run
+       would stop on "no such vector" and count as no catch.
+     - serious
+     - VX, VY, VA, VB, the pulldown drains and the NMOS diode nodes carry
+       text labels in the top cell.
+     - Not built yet: the doubled-mirror ``[[fault]]`` run.
+   * - DR-7
+     - The pulldown drain forward-biases into the n-well on a falling slew
+     - At tt on a falling slew the drain rose 0.76 V above VDDH at 50 and
+       200 V/ns and pushed 0.16 to 0.66 mA peak (about 13 fC) into the n-well
+       for more than 5 ns. No row covered the node, and the extracted netlist
+       has no parasitic PNP.
+     - serious
+     - The benches print the excursion and the forward charge, and a stretch
+       row holds the excursion to 0.5 V. The delay rows are repeated 5 ns
+       after a falling slew, and the study compares a hand calculation of the
+       PNP current with a bench that adds the kit's PNP.
+     - Not built yet: the delay_rise_after_slew, delay_fall_after_slew and
+       interface_excursion rows, and the substrate PNP study.
+   * - DR-8
+     - The stress rows could not fail
+     - The bench holds VDDH at or below 10.5 V and the idle drain rests
+       0.6 V below it, so pulldown_vds passed by construction (9.84 to 9.88 V
+       at the 5.5 V corners). float_overshoot allowed 0.5 V above VDDH, which
+       puts 6.0 V on a gate at vfloat 5.5 V.
+     - serious
+     - A post script of our own takes the worst instantaneous terminal
+       voltages of every device from the run and the schematic connections.
+       The drain margin is binding and the gate margin is a stretch row,
+       because the supplies reach the gate ratings at the high corners. The
+       low-side corners are 1.60 and 1.95 V, the kit's thin-oxide
+       characterisation points.
+     - Not built yet: drain_stress (binding), gate_stress and the 200 V/ns
+       stress rows (stretch), and the post script's tests.
+   * - DR-9
+     - Energy sign and budget
+     - ngspice counts a source's current into its + node, so the integral of
+       V times I is negative and would meet a max by its sign alone. The
+       plan's own figures give 4.5 to 7.5 pJ at tt with VSSH at 5 V, against
+       the 5 pJ stretch row.
+     - minor
+     - Energy is the integral of minus V times I, checked once against the
+       hand figure. The pulse is as short as the slow corners allow, and a
+       miss is printed with its best figure.
+     - Not built yet: the energy stretch row and the hand-check test.
+   * - DR-10
+     - The CI time budget rested on a guess
+     - Model loading takes 6 to 7 s per ngspice run and the extracted block
+       about 50 s a run. 65 MUX runs and 20 PTAC runs then take about 31
+       minutes on 2 cores before DRC, LVS, extraction, the fault copy, the
+       build and the tests.
+     - minor
+     - The budget counts runs and steps. The PTAC rows run in CI only when the
+       measured time leaves room, and the first whole-block issue measures
+       one extracted run and every CI step.
+     - Not built yet: the CI time table in ``doc/``.
+   * - DR-11
+     - Dummies next to a drain are not shorted
+     - In the pattern "DABBAD" the diffusion next to each dummy is the drain
+       of A, so the tied-off dummy is a real device from the rail to that
+       drain, which netgen does not drop.
+     - minor
+     - Every dummy stands next to a source that it shares ("DAABBAAD"), and
+       the array generator refuses a pattern that breaks this.
+     - ``tests/test_array.py`` and the LVS of pmos_mirror_group in
+       ``signoff run``.
+   * - DR-12
+     - The PTAC cannot share the MUX benches
+     - The PTAC has no HSG, and a figure name belongs to one bench.
+     - minor
+     - The transfer_ptac and cmti_ptac decks are built from the same xschem
+       benches and have their own rows.
+     - Not built yet: the PTAC rows.
+
+Second reading
+--------------
+
+A second reading of the plan found three more cases from the plan's own
+figures, with nothing simulated. Their rows are written in
+``signoff/level_shifter.toml`` as project rows and stand open under the
+pending row ``level_shifter:spec:*`` until their bench exists. The fix gives
+the rule that the part will follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 7 22 14 8
+
+   * - id
+     - title
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C-1
+     - The just-after-an-edge run fires only the diode that protects the state
+     - With output low, HSG low and VSSH rising, one falling VIN edge fires
+       only the reset diode, so the doubled set side injects 2 x 50 uA against
+       the 190 uA that holds S0, which is easier than the idle run. A 5 ns VIN
+       pulse ending 3 ns before the slew fires both diodes and gives about
+       2 x 170 uA against 190 uA, a net upset current of about 150 uA, three
+       times that of the idle run.
+     - serious
+     - The just-after-an-edge run applies a short VIN pulse, with both edges
+       3 to 10 ns before the slew and ending in the state under test, so that
+       both mirror diodes have fired. The worst margin is kept.
+     - The project row cmti_low_rise_both_fired.
+     - Not built yet, because the cmti bench does not exist.
+   * - C-2
+     - The weakest pulldown is never tried against the strongest latch
+     - VDDL (1.60 to 1.95 V) and vfloat (4.5 to 5.5 V) are independent, but
+       every corner pairs low with low and high with high. At ss with VDDL
+       1.60 V and vfloat 5.5 V the signal current stays about 0.25 mA, while
+       the latch NMOS holding VY carries about 1.5 times its current at 4.5 V
+       and the nodes swing 22 % further, so a latch that flips with 1.3 times
+       margin at ss_hot does not flip and VOUT stays wrong until the next edge
+       of that sense.
+     - serious
+     - Slow process at VDDL 1.60 V with vfloat 5.5 V, hot and cold, is added
+       to the sizing corners, and the transfer and after-slew delay benches
+       are run there before layout.
+     - The project rows delay_rise_weak_pulldown and
+       delay_fall_weak_pulldown.
+     - Not built yet, because the sizing corners and the benches do not
+       exist.
+   * - C-3
+     - The cmti bench lets the HSG receiver settle at the plateau
+     - At turn-on HSG rises from VSSH to 1.5 V and the slew starts on
+       arrival. With a receiver threshold of 1.3 V and HSG rising at 1 V/ns,
+       the receiver, select buffers, MUX and switches have 0.2 ns with at most
+       0.2 V of overdrive at ss_hot, against 0.3 ns allowed for the output
+       buffer alone, so the 100 ps slew arrives with the select still low or
+       changing and cmti_high_rise prints a margin that turn-on does not have.
+     - serious
+     - The cmti bench ramps HSG from VSSH to the plateau at a stated fastest
+       gate rise and starts the slew on arrival. The receiver-to-switch delay
+       gets a budget, and the margin must hold with the select late.
+     - The project row cmti_high_rise_select_late.
+     - Not built yet, because the cmti bench and the HSG receiver do not
+       exist.

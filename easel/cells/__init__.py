@@ -1,0 +1,55 @@
+import sys
+
+import klayout.db as db
+
+from ..tech import DBU, LAYERS, RULES, dbu
+from ..route import rect
+from . import guard_ring, latch_pair, pmos_mirror_group
+
+CELLS = {
+    "guard_ring_nfet": guard_ring.nfet,
+    "guard_ring_pfet": guard_ring.pfet,
+    "pmos_mirror_group": pmos_mirror_group.build,
+    "latch_pair": latch_pair.build,
+}
+
+
+def build(name):
+    """A new Layout holding the flat cell name."""
+    if name not in CELLS:
+        raise KeyError(f"no cell {name!r}; EASEL builds {', '.join(CELLS)}")
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(name)
+    CELLS[name](layout, top)
+    top.flatten(True)
+    finish(top)
+    return layout, top
+
+
+def finish(top):
+    """Merge each layer and cover thick-oxide work with one hvi shape."""
+    layout = top.layout()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype in (5, 16):
+            continue
+        region = db.Region(top.shapes(index))
+        top.shapes(index).clear()
+        top.shapes(index).insert(region.merged())
+    thick = db.Region(top.shapes(layout.layer(*LAYERS["diff"]))) + db.Region(top.shapes(layout.layer(*LAYERS["tap"])))
+    if not thick.is_empty():
+        margin = dbu(RULES["hvdifftap.22"])
+        box = top.bbox().enlarged(margin, margin)
+        rect(top, "hvi", box.left, box.bottom, box.right, box.top)
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: python -m easel.cells CELL OUT.gds")
+    layout, _ = build(argv[1])
+    layout.write(argv[2])
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,156 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import route
+from .route import rect
+from .tech import RULES, DrawError, dbu, device, on_grid
+
+SOURCE_DRAIN = 0.35       # contacted source/drain length between gates
+LANE = 0.26               # met1 lane over every terminal, wide enough for a via
+TRACK = 0.32              # met2 track height
+TRACK_SPACE = 0.16
+# poly contact to p+ diffusion: licon.9 to the psdm that psd.5a puts around it
+HEAD_GAP = RULES["licon.9"] + RULES["psd.5a"]
+
+
+@dataclass
+class Finger:
+    gate: str
+    left: str
+    right: str
+    dummy: bool = False
+
+
+@dataclass
+class Row:
+    """A drawn row: its cell, device, finger geometry and the met2 track of each net."""
+    cell: db.Cell
+    device: object
+    length: int
+    width: int
+    fingers: list
+    tracks: dict = field(default_factory=dict)
+    gates: list = field(default_factory=list)
+    diffusion: db.Box = None
+
+    def bbox(self):
+        return self.cell.bbox()
+
+
+def check_size(name, w, l, fingers):
+    """Refuse what cannot be drawn; returns (device, finger width, length) in database units."""
+    kind = device(name)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise DrawError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    length = on_grid(l, "L")
+    total = on_grid(w, "W")
+    if length < on_grid(kind.lmin, "L"):
+        raise DrawError(f"L = {l} um is under the {kind.lmin} um minimum of {name}")
+    if total % fingers or (total // fingers) % 5:
+        raise DrawError(f"W = {w} um does not split into {fingers} fingers on the 0.005 um grid")
+    width = total // fingers
+    if width < on_grid(kind.wmin, "W"):
+        raise DrawError(f"W/nf = {width / 1000} um is under the {kind.wmin} um minimum of {name}")
+    return kind, width, length
+
+
+def draw_row(layout, name, kind, width, length, fingers, order):
+    """Draw fingers left to right, terminals taken up to met2 tracks in the given net order."""
+    cell = layout.create_cell(name)
+    sd = dbu(SOURCE_DRAIN)
+    contact = dbu(RULES["licon.1"])
+    pitch = length + sd
+    count = len(fingers)
+    total = count * length + (count + 1) * sd
+
+    # DIFFUSION, IMPLANTS
+    diffusion = rect(cell, "diff", 0, 0, total, width)
+    implant = "nsdm" if kind.polarity == "n" else "psdm"
+    grow = dbu(RULES["psd.5a"])
+    rect(cell, implant, -grow, -grow, total + grow, width + grow)
+    if kind.thick and kind.polarity == "n":
+        tip = dbu(RULES["hvntm.3"])
+        rect(cell, "hvntm", -tip, -tip, total + tip, width + tip)
+
+    # SOURCE AND DRAIN CONTACTS
+    lane = dbu(LANE) // 2
+    enclosure = dbu(RULES["licon.5c"])
+    mcon = dbu(RULES["ct.1"])
+    terminals = []   # (x centre, bottom of its met1, net)
+    for index in range(count + 1):
+        centre = sd // 2 + index * pitch
+        net = fingers[index].left if index < count else fingers[-1].right
+        rows = route.cuts(enclosure, width - enclosure, contact, dbu(RULES["licon.2"]))
+        for y in rows:
+            rect(cell, "licon", centre - contact // 2, y, centre + contact // 2, y + contact)
+        li_low, li_high = strap(rows[0], rows[-1] + contact)
+        rect(cell, "li", centre - contact // 2, li_low, centre + contact // 2, li_high)
+        tops = route.cuts(li_low, li_high, mcon, dbu(RULES["ct.2"]))
+        for y in tops:
+            rect(cell, "mcon", centre - mcon // 2, y, centre + mcon // 2, y + mcon)
+        terminals.append((centre, tops[0] - dbu(RULES["m1.5"]), net))
+
+    # GATES AND THEIR CONTACTS
+    head_low = width + dbu(HEAD_GAP)
+    head_high = head_low + contact
+    poly_top = head_high + dbu(RULES["licon.8a"])
+    head = max(length, contact + 2 * dbu(RULES["licon.8"]))
+    gates = []
+    for index, finger in enumerate(fingers):
+        left = sd + index * pitch
+        centre = left + length // 2
+        rect(cell, "poly", left, -dbu(RULES["poly.8"]), left + length, poly_top)
+        if head > length:
+            rect(cell, "poly", centre - head // 2, head_low - dbu(RULES["licon.8"]), centre + head // 2, poly_top)
+        rect(cell, "licon", centre - contact // 2, head_low, centre + contact // 2, head_high)
+        li_low, li_high = strap(head_low, head_high)
+        rect(cell, "li", centre - contact // 2, li_low, centre + contact // 2, li_high)
+        middle = (li_low + li_high) // 2
+        rect(cell, "mcon", centre - mcon // 2, middle - mcon // 2, centre + mcon // 2, middle + mcon // 2)
+        terminals.append((centre, middle - mcon // 2 - dbu(RULES["m1.5"]), finger.gate))
+        gates.append(db.Box(left, 0, left + length, width))
+    grow = dbu(RULES["licon.15"])
+    first, last = gates[0].center().x, gates[-1].center().x
+    rect(cell, "npc", first - contact // 2 - grow, head_low - grow, last + contact // 2 + grow, head_high + grow)
+
+    # TRACKS
+    nets = [net for net in order if any(net == terminal[2] for terminal in terminals)]
+    missing = {terminal[2] for terminal in terminals} - set(nets)
+    if missing:
+        raise DrawError(f"no track is ordered for {sorted(missing)}")
+    row = Row(cell, kind, length, width, fingers, gates=gates, diffusion=diffusion)
+    track = dbu(TRACK)
+    bottom = poly_top + dbu(0.3)
+    reach = dbu(RULES["via.5a"]) + dbu(RULES["via.1a"]) // 2
+    for position, net in enumerate(nets):
+        low = bottom + position * (track + dbu(TRACK_SPACE))
+        row.tracks[net] = rect(cell, "met2", -reach, low, total + reach, low + track)
+
+    # LANES
+    for centre, start, net in terminals:
+        middle = row.tracks[net].center().y
+        rect(cell, "met1", centre - lane, start, centre + lane, middle + reach)
+        route.via1(cell, centre, middle)
+    return row
+
+
+def strap(low, high):
+    """An li strap over contacts from low to high: li.5 enclosure at the ends and at least li.6 area."""
+    end = dbu(RULES["li.5"])
+    least = dbu(RULES["li.6"] / RULES["li.1"]) + 10
+    span = max(high - low + 2 * end, least)
+    middle = (low + high) // 2
+    start = middle - span // 2
+    start -= start % 5
+    return start, start + span + (-span) % 5
+
+
+def mosfet(layout, cell_name, name, w, l, fingers, drain="D", gate="G", source="S"):
+    """One multi-finger device; W is the total width, as in the kit's schematic symbols."""
+    kind, width, length = check_size(name, w, l, fingers)
+    row = []
+    for index in range(fingers):
+        left, right = (source, drain) if index % 2 == 0 else (drain, source)
+        row.append(Finger(gate, left, right))
+    return draw_row(layout, cell_name, kind, width, length, row, [source, gate, drain])

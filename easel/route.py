@@ -1,0 +1,81 @@
+import klayout.db as db
+
+from .tech import DBU, LABEL, LAYERS, PIN, RULES, dbu
+
+
+def layer(cell, name):
+    return cell.layout().layer(*LAYERS[name])
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    cell.shapes(layer(cell, name)).insert(box)
+    return box
+
+
+def cuts(start, stop, size, space):
+    """Lower edges of as many cuts of size as fit between start and stop, centred (at least one)."""
+    pitch = size + space
+    count = max(1, (stop - start + space) // pitch)
+    used = count * pitch - space
+    first = start + (stop - start - used) // 2
+    first -= first % 5
+    return [first + index * pitch for index in range(count)]
+
+
+def cut_grid(cell, name, box, size, space):
+    """An array of square cuts inside box; returns their boxes."""
+    placed = []
+    for x in cuts(box.left, box.right, size, space):
+        for y in cuts(box.bottom, box.top, size, space):
+            placed.append(rect(cell, name, x, y, x + size, y + size))
+    return placed
+
+
+def via1(cell, x, y):
+    """A via centred on (x, y); met1 is narrow across x, so that it fits a 0.26 um lane."""
+    half = dbu(RULES["via.1a"]) // 2
+    narrow = half + dbu(RULES["via.4a"])
+    wide = half + dbu(RULES["via.5a"])
+    rect(cell, "via", x - half, y - half, x + half, y + half)
+    rect(cell, "met1", x - narrow, y - wide, x + narrow, y + wide)
+    rect(cell, "met2", x - wide, y - wide, x + wide, y + wide)
+
+
+def via2(cell, x, y):
+    """A via2 centred on (x, y) with its met2 and met3 landing pads."""
+    half = dbu(RULES["via2.1a"]) // 2
+    low = half + dbu(RULES["via2.4"])
+    high = half + dbu(RULES["via2.5"])
+    rect(cell, "via2", x - half, y - half, x + half, y + half)
+    rect(cell, "met2", x - low, y - low, x + low, y + low)
+    rect(cell, "met3", x - high, y - high, x + high, y + high)
+
+
+def pin(cell, metal, box, net):
+    """A pin shape and its text on a metal of the top cell."""
+    layout = cell.layout()
+    cell.shapes(layout.layer(*PIN[metal])).insert(box)
+    centre = box.center()
+    cell.shapes(layout.layer(*LABEL[metal])).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+
+
+def label(cell, metal, point, net):
+    """A text label, not a pin, on a metal of the top cell."""
+    layout = cell.layout()
+    cell.shapes(layout.layer(*LABEL[metal])).insert(db.Text(net, db.Trans(point.x, point.y)))
+
+
+def um(value):
+    return value * DBU
+
+
+def tie(cell, track, strap, width):
+    """Stretch a met2 track across both sides of a ring's met1 strap and drop a via on each side."""
+    left = strap.left + width // 2
+    right = strap.right - width // 2
+    middle = track.center().y
+    reach = dbu(RULES["via.5a"]) + dbu(RULES["via.1a"]) // 2
+    rect(cell, "met2", left - reach, track.bottom, right + reach, track.top)
+    via1(cell, left, middle)
+    via1(cell, right, middle)

@@ -1,0 +1,76 @@
+import pytest
+
+from easel.array import array, parse
+from easel.latch import latch
+from easel.mirror import centred, mirror
+from easel.tech import DrawError
+from conftest import region
+
+PAIR = {"A": ("VX", "VY", "VSS"), "B": ("VY", "VX", "VSS")}
+
+
+def strips(fingers):
+    return [fingers[0].left] + [finger.right for finger in fingers]
+
+
+def test_good_pattern_gives_the_order():
+    fingers = parse("DAABBAAD", PAIR)
+    assert [finger.gate for finger in fingers] == ["VSS", "VY", "VY", "VX", "VX", "VY", "VY", "VSS"]
+    assert strips(fingers) == ["VSS", "VSS", "VX", "VSS", "VY", "VSS", "VX", "VSS", "VSS"]
+    assert [finger.dummy for finger in fingers] == [True] + [False] * 6 + [True]
+
+
+def test_dummy_next_to_a_drain_is_refused():
+    with pytest.raises(DrawError, match="cannot share"):
+        parse("DABBAD", PAIR)
+    with pytest.raises(DrawError, match="cannot share"):
+        parse("DAD", {"A": ("OUT", "IN", "VDD")})
+
+
+def test_devices_that_share_no_source_cannot_abut():
+    with pytest.raises(DrawError):
+        parse("AADBB", {"A": ("X", "G", "S1"), "B": ("Y", "G", "S2")})
+
+
+@pytest.mark.parametrize("pattern", ["", "DD", "DAXD", "daad", None])
+def test_empty_or_malformed_pattern_is_refused(pattern):
+    with pytest.raises(DrawError):
+        parse(pattern, PAIR)
+
+
+def test_shorted_device_is_refused():
+    with pytest.raises(DrawError, match="drain and source"):
+        parse("AA", {"A": ("S", "G", "S")})
+
+
+def test_unequal_finger_widths_are_refused(layout):
+    with pytest.raises(DrawError, match="unequal"):
+        array(layout, "row", "nfet_g5v0d10v5", {"A": 2, "B": 3}, 0.5, "DAABBAAD", PAIR, ["VSS", "VX", "VY"])
+
+
+def test_array_draws_every_finger(layout):
+    row = array(layout, "row", "nfet_g5v0d10v5", 2, 0.5, "DAABBBBAAD", PAIR, ["VSS", "VX", "VY"])
+    gates = (region(row.cell, "poly") & region(row.cell, "diff")).merged()
+    assert gates.count() == 10
+    assert set(row.tracks) == {"VSS", "VX", "VY"}
+
+
+def test_mirror_pattern_is_centred():
+    assert centred("ABC", 4) == "DAABBCCCCBBAAD"
+    with pytest.raises(DrawError):
+        centred("AB", 2)
+
+
+def test_mirror_tracks(layout):
+    row = mirror(layout, "group", "pfet_g5v0d10v5", 4, 1, 4, "IN", ["OUT1", "OUT2"], "VDD")
+    assert list(row.tracks) == ["VDD", "IN", "OUT1", "OUT2"]
+    assert sum(finger.dummy for finger in row.fingers) == 2
+
+
+def test_latch_is_common_centroid(layout):
+    row = latch(layout, "pair", "nfet_g5v0d10v5", 2, 0.5, 4, "VX", "VY", "VSS")
+    centre = {}
+    for index, finger in enumerate(row.fingers):
+        if not finger.dummy:
+            centre.setdefault(finger.gate, []).append(index)
+    assert sum(centre["VY"]) / 4 == sum(centre["VX"]) / 4

@@ -1,0 +1,28 @@
+import klayout.db as db
+import pytest
+
+from easel.cells import CELLS, build
+from easel.tech import LABEL
+
+PORTS = {
+    "guard_ring_nfet": {"D", "G", "S", "B"},
+    "guard_ring_pfet": {"D", "G", "S", "B"},
+    "pmos_mirror_group": {"IN", "OUT1", "OUT2", "OUT3", "VDDH"},
+    "latch_pair": {"VX", "VY", "VDDH", "VSSH"},
+}
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_is_flat_and_labels_every_port(name):
+    layout, top = build(name)
+    assert top.child_instances() == 0
+    labels = set()
+    for metal in LABEL.values():
+        for shape in top.shapes(layout.layer(*metal)).each(db.Shapes.STexts):
+            labels.add(shape.text_string)
+    assert labels == PORTS[name]
+
+
+def test_unknown_cell_is_refused():
+    with pytest.raises(KeyError):
+        build("nokit_cell")

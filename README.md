@@ -1,0 +1,67 @@
+# EASEL
+
+EASEL is a Python library that draws SKY130 analog layout with `klayout.db`. It builds every cell from its own device primitives: thick-oxide MOSFETs (nfet_g5v0d10v5 and pfet_g5v0d10v5, with the thin-oxide devices to follow for the low-side cells), interdigitated arrays with dummies, matched current-mirror groups, cross-coupled pairs, guard rings and deep n-well tubs. No kit PCell or kit cell is copied, and only the kit's device models are used.
+
+Release 1 proves the library on a dynamic MUX-driven pulse-triggered level shifter, which moves an edge from a 1.8 V low-side domain into a 5 V floating domain. A plain PTAC shifter is drawn from the same cells for comparison. Release 2 adds a low-noise, fully differential folded-cascode OTA.
+
+Schematics and testbenches are drawn in xschem and netlisted by xschem. The layout generator never writes a netlist, so LVS compares two independent views.
+
+## Building and checking
+
+We use three make targets from the top of the repository:
+
+| command | what it does |
+|---|---|
+| `make` | builds every view from source: xschem netlists into build/xschem/, layouts into build/gds/ |
+| `make test` | runs the unit tests with pytest |
+| `make check` | runs `make`, `make test` and `signoff run signoff/level_shifter.toml` whole, and fails when any of them fails |
+
+The test command of the project is `make check`. CI runs `.ci/run`, which installs what it needs, prints the open items and then calls `make check`. The Python interpreter is chosen with `PYTHON=`, for example `make check PYTHON=$PWD/.venv/bin/python`.
+
+## Sign-off
+
+The sign-off tool is `signoff`. The project needs it on every machine, because `make check` runs it. `signoff help`, `signoff help drawn` and `signoff help project` describe it. It runs DRC in KLayout and Magic, LVS with Netgen, parasitic extraction, and our own benches on the extracted netlist over corners and mismatch. Reports and tool logs go to build/signoff/.
+
+The specification is signoff/level_shifter.limits.toml, and signoff/level_shifter.toml names the cells and their views. Only the last line of a run counts:
+
+- `SIGNOFF PASS` means that every check passed. Only this is signed off.
+- `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. This is expected while the design is being built, and `make check` passes.
+- `SIGNOFF FAIL` or `SIGNOFF ERROR` fails `make check`.
+
+signoff/pending lists what is still open, one row per item, and CI prints it before the check runs. A row is removed as soon as nothing under it fails. The specification and the pending list are locked, and `signoff lock` compares them with their locked copies.
+
+## What the machine needs
+
+The following tools must be on PATH:
+
+- Magic and Netgen (DRC, extraction and LVS)
+- KLayout (DRC)
+- xschem (schematics and netlists)
+- ngspice (benches)
+- `signoff`
+
+The sky130A PDK must be installed under `$PDK_ROOT`, so that `$PDK_ROOT/sky130A` exists. GNU make, patch and Python 3 with the venv module are taken from Debian's packages.
+
+The Python packages come from PyPI: `klayout` (which provides the `klayout.db` module the library draws with) and `pytest`. `.ci/run` pins them to the versions it uses and installs them into `.venv/` in the repository. To set up the same environment by hand:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install klayout==0.30.8 pytest==9.2.0
+make check PYTHON=$PWD/.venv/bin/python
+```
+
+xschem stops without writing a netlist when `$HOME/.xschem` is missing, so that folder must exist. `.ci/run` creates it, and makes a temporary HOME when HOME is empty or not writable.
+
+## Repository layout
+
+| folder | contents |
+|---|---|
+| easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs and routing |
+| easel/cells/ | the cell generators, which write build/gds/CELL.gds |
+| xschem/ | schematics of every cell and the testbenches |
+| signoff/ | the sign-off configuration, the specification and the pending list |
+| tests/ | unit tests |
+| doc/ | design notes, among them the design-review table |
+| build/ | everything that is generated (not committed) |
+
+GDS, extraction, waveform and log files are never committed. They are rebuilt from source by `make`.
