@@ -167,8 +167,8 @@ Second reading
 --------------
 
 A second reading of the plan found three more cases from the plan's own
-figures, with nothing simulated. Their rows are written in
-``signoff/level_shifter.toml`` as project rows and stand open under the
+figures, with nothing simulated. Their rows and corners are written in
+``signoff/level_shifter.toml`` and stand open under the
 pending row ``level_shifter:spec:*`` until their bench exists. The fix gives
 the rule that the part will follow when it is built.
 
@@ -207,11 +207,12 @@ the rule that the part will follow when it is built.
        margin at ss_hot does not flip and VOUT stays wrong until the next edge
        of that sense.
      - serious
-     - Slow process at VDDL 1.60 V with vfloat 5.5 V, hot and cold, is added
-       to the sizing corners, and the transfer and after-slew delay benches
-       are run there before layout.
-     - The project rows delay_rise_weak_pulldown and
-       delay_fall_weak_pulldown.
+     - Two corners, ss_hot_hv and ss_cold_hv (ss, VDDL 1.60 V, vfloat
+       5.5 V, at 125 and -40 C), are added to the sizing corners and to
+       ``signoff/level_shifter.toml``, so that every row must hold there. The
+       transfer and after-slew delay benches are run at both before layout.
+     - The delay rows (delay_rise, delay_fall, delay_rise_after_slew and
+       delay_fall_after_slew) at ss_hot_hv and ss_cold_hv.
      - Not built yet, because the sizing corners and the benches do not
        exist.
    * - C-3
@@ -223,8 +224,9 @@ the rule that the part will follow when it is built.
        buffer alone, so the 100 ps slew arrives with the select still low or
        changing and cmti_high_rise prints a margin that turn-on does not have.
      - serious
-     - The cmti bench ramps HSG from VSSH to the plateau at a stated fastest
-       gate rise and starts the slew on arrival. The receiver-to-switch delay
+     - The cmti bench ramps HSG from VSSH to the plateau at the fastest gate
+       rise, taken as 1 V/ns (deck parameter hsg_rise), and starts the slew on
+       arrival. The receiver-to-switch delay
        gets a budget, and the margin must hold with the select late.
      - The project row cmti_high_rise_select_late.
      - Not built yet, because the cmti bench and the HSG receiver do not
