@@ -2,7 +2,8 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
-CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair
+CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair \
+	nmos_mirror_group mux_pair output_buffer
 
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 

@@ -20,6 +20,11 @@ class Finger:
     left: str
     right: str
     dummy: bool = False
+    length: int = 0
+
+
+BREAK = None        # a diffusion break between two islands of a row
+ISLAND_GAP = 0.4    # diffusion to diffusion across a break, above hvdifftap.15a
 
 
 @dataclass
@@ -27,12 +32,11 @@ class Row:
     """A drawn row: its cell, device, finger geometry and the met2 track of each net."""
     cell: db.Cell
     device: object
-    length: int
     width: int
     fingers: list
     tracks: dict = field(default_factory=dict)
     gates: list = field(default_factory=list)
-    diffusion: db.Box = None
+    diffusions: list = field(default_factory=list)
 
     def bbox(self):
         return self.cell.bbox()
@@ -55,17 +59,40 @@ def check_size(name, w, l, fingers):
     return kind, width, length
 
 
-def draw_row(layout, name, kind, width, length, fingers, order):
-    """Draw fingers left to right, terminals taken up to met2 tracks in the given net order."""
+def draw_row(layout, name, kind, width, fingers, order):
+    """Draw fingers left to right, BREAK starting a new diffusion island; terminals go up to met2 tracks.
+
+    Tracks are stacked above the gate contacts in the given net order, nearest first.
+    """
     cell = layout.create_cell(name)
     sd = dbu(SOURCE_DRAIN)
     contact = dbu(RULES["licon.1"])
-    pitch = length + sd
-    count = len(fingers)
-    total = count * length + (count + 1) * sd
+    islands = [[]]
+    for finger in fingers:
+        if finger is BREAK:
+            islands.append([])
+        else:
+            islands[-1].append(finger)
+    if any(not island for island in islands):
+        raise DrawError("a row has an empty island")
 
-    # DIFFUSION, IMPLANTS
-    diffusion = rect(cell, "diff", 0, 0, total, width)
+    # DIFFUSION
+    strips, gate_boxes, x = [], [], 0
+    diffusions = []
+    for island in islands:
+        start = x
+        strips.append((x + sd // 2, island[0].left))
+        x += sd
+        for finger in island:
+            gate_boxes.append((db.Box(x, 0, x + finger.length, width), finger))
+            x += finger.length
+            strips.append((x + sd // 2, finger.right))
+            x += sd
+        diffusions.append(rect(cell, "diff", start, 0, x, width))
+        x += dbu(ISLAND_GAP)
+    total = diffusions[-1].right
+
+    # IMPLANTS
     implant = "nsdm" if kind.polarity == "n" else "psdm"
     grow = dbu(RULES["psd.5a"])
     rect(cell, implant, -grow, -grow, total + grow, width + grow)
@@ -78,9 +105,7 @@ def draw_row(layout, name, kind, width, length, fingers, order):
     enclosure = dbu(RULES["licon.5c"])
     mcon = dbu(RULES["ct.1"])
     terminals = []   # (x centre, bottom of its met1, net)
-    for index in range(count + 1):
-        centre = sd // 2 + index * pitch
-        net = fingers[index].left if index < count else fingers[-1].right
+    for centre, net in strips:
         rows = route.cuts(enclosure, width - enclosure, contact, dbu(RULES["licon.2"]))
         for y in rows:
             rect(cell, "licon", centre - contact // 2, y, centre + contact // 2, y + contact)
@@ -95,13 +120,11 @@ def draw_row(layout, name, kind, width, length, fingers, order):
     head_low = width + dbu(HEAD_GAP)
     head_high = head_low + contact
     poly_top = head_high + dbu(RULES["licon.8a"])
-    head = max(length, contact + 2 * dbu(RULES["licon.8"]))
-    gates = []
-    for index, finger in enumerate(fingers):
-        left = sd + index * pitch
-        centre = left + length // 2
-        rect(cell, "poly", left, -dbu(RULES["poly.8"]), left + length, poly_top)
-        if head > length:
+    for box, finger in gate_boxes:
+        centre = box.center().x
+        head = max(finger.length, contact + 2 * dbu(RULES["licon.8"]))
+        rect(cell, "poly", box.left, -dbu(RULES["poly.8"]), box.right, poly_top)
+        if head > finger.length:
             rect(cell, "poly", centre - head // 2, head_low - dbu(RULES["licon.8"]), centre + head // 2, poly_top)
         rect(cell, "licon", centre - contact // 2, head_low, centre + contact // 2, head_high)
         li_low, li_high = strap(head_low, head_high)
@@ -109,9 +132,8 @@ def draw_row(layout, name, kind, width, length, fingers, order):
         middle = (li_low + li_high) // 2
         rect(cell, "mcon", centre - mcon // 2, middle - mcon // 2, centre + mcon // 2, middle + mcon // 2)
         terminals.append((centre, middle - mcon // 2 - dbu(RULES["m1.5"]), finger.gate))
-        gates.append(db.Box(left, 0, left + length, width))
     grow = dbu(RULES["licon.15"])
-    first, last = gates[0].center().x, gates[-1].center().x
+    first, last = gate_boxes[0][0].center().x, gate_boxes[-1][0].center().x
     rect(cell, "npc", first - contact // 2 - grow, head_low - grow, last + contact // 2 + grow, head_high + grow)
 
     # TRACKS
@@ -119,7 +141,8 @@ def draw_row(layout, name, kind, width, length, fingers, order):
     missing = {terminal[2] for terminal in terminals} - set(nets)
     if missing:
         raise DrawError(f"no track is ordered for {sorted(missing)}")
-    row = Row(cell, kind, length, width, fingers, gates=gates, diffusion=diffusion)
+    row = Row(cell, kind, width, [finger for finger in fingers], gates=[box for box, _ in gate_boxes],
+              diffusions=diffusions)
     track = dbu(TRACK)
     bottom = poly_top + dbu(0.3)
     reach = dbu(RULES["via.5a"]) + dbu(RULES["via.1a"]) // 2
@@ -152,5 +175,5 @@ def mosfet(layout, cell_name, name, w, l, fingers, drain="D", gate="G", source="
     row = []
     for index in range(fingers):
         left, right = (source, drain) if index % 2 == 0 else (drain, source)
-        row.append(Finger(gate, left, right))
-    return draw_row(layout, cell_name, kind, width, length, row, [source, gate, drain])
+        row.append(Finger(gate, left, right, length=length))
+    return draw_row(layout, cell_name, kind, width, row, [source, gate, drain])

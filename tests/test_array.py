@@ -74,3 +74,31 @@ def test_latch_is_common_centroid(layout):
         if not finger.dummy:
             centre.setdefault(finger.gate, []).append(index)
     assert sum(centre["VY"]) / 4 == sum(centre["VX"]) / 4
+
+
+def test_gap_breaks_the_diffusion(layout):
+    devices = {"A": ("VA", "SEL", "VX"), "F": ("N5", "VB", "VSS")}
+    fingers = parse("AA|DFFD", devices)
+    assert fingers[2] is None
+    row = array(layout, "row", "nfet_g5v0d10v5", {"A": 2, "F": 2}, 0.5, "AA|DFFD", devices,
+                ["VSS", "VA", "VX", "VB", "SEL", "N5"])
+    assert region(row.cell, "diff").merged().count() == 2
+
+
+@pytest.mark.parametrize("pattern", ["AA||FF", "|AA", "AA|", "AA|DD"])
+def test_empty_island_is_refused(pattern):
+    with pytest.raises(DrawError, match="island"):
+        parse(pattern, {"A": ("VA", "SEL", "VX"), "F": ("N5", "VB", "VSS")})
+
+
+def test_lengths_differ_by_device(layout):
+    devices = {"A": ("OUT", "IN", "VSS"), "B": ("X", "IN", "VSS")}
+    row = array(layout, "row", "nfet_g5v0d10v5", 2, {"A": 0.5, "B": 1.5}, "DAABBD", devices, ["VSS", "IN", "OUT", "X"])
+    gates = sorted((region(row.cell, "poly") & region(row.cell, "diff")).merged().each(), key=lambda gate: gate.bbox().left)
+    assert [gate.bbox().width() for gate in gates] == [500, 500, 500, 1500, 1500, 1500]
+
+
+def test_length_under_minimum_for_one_device_is_refused(layout):
+    devices = {"A": ("OUT", "IN", "VSS"), "B": ("X", "IN", "VSS")}
+    with pytest.raises(DrawError, match="under the"):
+        array(layout, "row", "nfet_g5v0d10v5", 2, {"A": 0.5, "B": 0.495}, "DAABBD", devices, ["VSS", "IN", "OUT", "X"])

@@ -65,3 +65,16 @@ def test_small_tub_grows_to_the_deep_well_width(layout):
     cell = layout.create_cell("tub")
     deep, _ = tub(cell, db.Box(0, 0, 200, 200))
     assert deep.width() >= 3000 and deep.height() >= 3000
+
+
+@pytest.mark.parametrize("name", ["nmos_mirror_group", "latch_pair", "mux_pair", "output_buffer"])
+def test_floating_nmos_sit_in_the_isolated_p_well(name):
+    _layout, top = build(name)
+    deep, nwell = region(top, "dnwell"), region(top, "nwell")
+    n_diffusion = region(top, "diff") & region(top, "nsdm")
+    assert not n_diffusion.is_empty()
+    assert (n_diffusion - deep).is_empty()
+    assert (n_diffusion & nwell).is_empty()
+    p_taps = region(top, "tap") & region(top, "psdm")
+    assert one_loop(p_taps)
+    assert (n_diffusion - p_taps.holes()).is_empty()

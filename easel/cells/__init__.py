@@ -4,13 +4,16 @@ import klayout.db as db
 
 from ..tech import DBU, LAYERS, RULES, dbu
 from ..route import rect
-from . import guard_ring, latch_pair, pmos_mirror_group
+from . import guard_ring, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group
 
 CELLS = {
     "guard_ring_nfet": guard_ring.nfet,
     "guard_ring_pfet": guard_ring.pfet,
     "pmos_mirror_group": pmos_mirror_group.build,
     "latch_pair": latch_pair.build,
+    "nmos_mirror_group": nmos_mirror_group.build,
+    "mux_pair": mux_pair.build,
+    "output_buffer": output_buffer.build,
 }
 
 

@@ -1,0 +1,78 @@
+import klayout.db as db
+
+from .. import route
+from ..ring import STRAP, around, tub
+from ..route import rect
+from ..tech import RULES, dbu
+
+RISER = 0.37    # met3 width: via2 and its via2.5 enclosure
+RISER_SPACE = 0.5
+
+
+def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH"):
+    """Place an NMOS row (lower) and a mirrored PMOS row (upper) in one deep n-well tub.
+
+    The NMOS row sits in the isolated p-well inside its p+ ring at low, the PMOS row above it in the tub's
+    n-well inside its own n+ ring at high. Both rows face their tracks inward, and a met3 riser joins each
+    net of risers across the rings. Returns the pins placed: {net: (metal, box)}.
+    """
+    strap = dbu(STRAP)
+    pins, rings, tracks = {}, [], {}
+    if lower:
+        top.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans()))
+        p_ring = around(top, lower.bbox(), "p")
+        route.tie(top, lower.tracks[low], p_ring.metal, strap)
+        rings.append(p_ring)
+        pins[low] = ("met1", bottom_side(p_ring.metal, strap))
+    if upper:
+        mirrored = upper.bbox().transformed(db.Trans(db.Trans.M0))
+        base = rings[0].outer.top if lower else 0
+        gap = dbu(RULES["hvdifftap.20"] + RULES["hvdifftap.19"]) + dbu(0.5) + dbu(0.5) + dbu(0.41)
+        place = db.Trans(0, base + gap - mirrored.bottom) * db.Trans(db.Trans.M0, 0, 0)
+        top.insert(db.CellInstArray(upper.cell.cell_index(), place))
+        n_ring = around(top, upper.bbox().transformed(place), "n")
+        tracks = {net: box.transformed(place) for net, box in upper.tracks.items()}
+        route.tie(top, tracks[high], n_ring.metal, strap)
+        rings.append(n_ring)
+
+    # TUB
+    contents = rings[0].outer
+    for ring in rings[1:]:
+        contents += ring.outer
+    deep, tub_ring = tub(top, contents)
+    if upper:
+        reach = dbu(RULES["nwell.5"])
+        rect(top, "nwell", deep.left - reach, n_ring.well.bottom, deep.right + reach, deep.top + reach)
+        route.tie(top, tracks[high], tub_ring.metal, strap)
+    pins[high] = ("met1", bottom_side(tub_ring.metal, strap))
+
+    # RISERS
+    if risers:
+        left = max(lower.tracks[risers[0]].left, tracks[risers[0]].left)
+        x = left + dbu(0.6)
+        for net in risers:
+            y0, y1 = lower.tracks[net].center().y, tracks[net].center().y
+            route.via2(top, x, y0)
+            route.via2(top, x, y1)
+            width = dbu(RISER)
+            column = rect(top, "met3", x - width // 2, min(y0, y1) - width // 2, x + width // 2, max(y0, y1) + width // 2)
+            pins[net] = ("met3", column)
+            x += width + dbu(RISER_SPACE)
+
+    # ONE-ROW NETS
+    for row_tracks in (lower.tracks if lower else {}, tracks):
+        for net, box in row_tracks.items():
+            pins.setdefault(net, ("met2", box))
+    for net in (low, high):
+        pins[net] = pins[net]
+    return pins
+
+
+def bottom_side(metal, strap):
+    return db.Box(metal.left, metal.bottom, metal.right, metal.bottom + strap)
+
+
+def label_ports(top, pins, ports):
+    for net in ports:
+        metal, box = pins[net]
+        route.pin(top, metal, box, net)

@@ -1,0 +1,89 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {nmos_mirror_group} 60 -460 0 0 0.5 0.5 {}
+T {Matched NMOS mirror: MA is the diode, MB and MC copy its current 1:1.
+All three are nfet_g5v0d10v5 W=2 L=1 nf=4 (4 fingers of 0.5 um).
+VDDH ties the deep n-well tub and has no device on it.
+The layout's shorted dummies are not drawn here: LVS drops them.} 60 -420 0 0 0.25 0.25 {}
+N 220 30 220 100 {lab=VSSH}
+N 220 0 260 0 {lab=VSSH}
+N 260 0 260 100 {lab=VSSH}
+N 220 -30 220 -80 {lab=IN}
+N 220 -80 220 -140 {lab=IN}
+N 180 0 140 0 {lab=IN}
+N 140 0 140 -80 {lab=IN}
+N 140 -80 220 -80 {lab=IN}
+N 100 -140 220 -140 {lab=IN}
+N 420 30 420 100 {lab=VSSH}
+N 420 0 460 0 {lab=VSSH}
+N 460 0 460 100 {lab=VSSH}
+N 420 -30 420 -140 {lab=OUT1}
+N 350 0 380 0 {lab=IN}
+N 420 -140 480 -140 {lab=OUT1}
+N 620 30 620 100 {lab=VSSH}
+N 620 0 660 0 {lab=VSSH}
+N 660 0 660 100 {lab=VSSH}
+N 620 -30 620 -140 {lab=OUT2}
+N 550 0 580 0 {lab=IN}
+N 620 -140 680 -140 {lab=OUT2}
+N 220 100 260 100 {lab=VSSH}
+N 260 100 420 100 {lab=VSSH}
+N 420 100 460 100 {lab=VSSH}
+N 460 100 620 100 {lab=VSSH}
+N 620 100 660 100 {lab=VSSH}
+N 660 100 780 100 {lab=VSSH}
+N 700 -220 780 -220 {lab=VDDH}
+C {ipin.sym} 100 -140 0 0 {name=p1 lab=IN sim_pinnumber=1}
+C {iopin.sym} 480 -140 0 0 {name=p2 lab=OUT1 sim_pinnumber=2}
+C {iopin.sym} 680 -140 0 0 {name=p3 lab=OUT2 sim_pinnumber=3}
+C {iopin.sym} 780 100 0 0 {name=p4 lab=VSSH sim_pinnumber=4}
+C {iopin.sym} 780 -220 0 0 {name=p5 lab=VDDH sim_pinnumber=5}
+C {lab_pin.sym} 350 0 0 0 {name=l1 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 550 0 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 700 -220 0 0 {name=l3 sig_type=std_logic lab=VDDH}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MA
+L=1
+W=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MB
+L=1
+W=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MC
+L=1
+W=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
