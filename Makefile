@@ -3,7 +3,9 @@ XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
 CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair \
-	nmos_mirror_group mux_pair output_buffer
+	nmos_mirror_group mux_pair output_buffer hsg_receiver
+
+BENCHES = hsg_receiver
 
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -12,14 +14,19 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_subckt 1; set lvs_netlist 1; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}'
 
+# A bench is a top-level deck, so neither top_subckt nor the LVS format applies.
+BENCH_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set top_subckt 0; set lvs_netlist 0; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}'
+
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
+BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 EASEL_SOURCES = $(wildcard easel/*.py easel/cells/*.py)
 
 .PHONY: all test check clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) $(LAYOUTS)
+all: $(NETLISTS) $(LAYOUTS) $(BENCH_DECKS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, so it is made first.
 # The netlist is written beside the target and kept only if it holds the cell's .subckt.
@@ -28,6 +35,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p "$$HOME/.xschem" $(@D)
 	$(XSCHEM) $(XSCHEM_FLAGS) -o $(@D) -N $(@F).tmp $<
 	@grep -q '^\.subckt $* ' $@.tmp || { echo "$@: no .subckt $* in the netlist" >&2; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# xschem/tb_NAME.sch becomes build/benches/NAME.spice, kept only if it is a deck that ends in .end
+# and defines no subcircuit of its own.
+build/benches/%.spice: xschem/tb_%.sch
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p "$$HOME/.xschem" $(@D)
+	$(XSCHEM) $(BENCH_FLAGS) -o $(@D) -N $(@F).tmp $<
+	@grep -q '^\.end$$' $@.tmp && ! grep -qi '^\.subckt' $@.tmp || { echo "$@: not a top-level deck" >&2; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 build/gds/%.gds: $(EASEL_SOURCES)

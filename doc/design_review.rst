@@ -9,8 +9,9 @@ covers it. Findings made by more than one reading are merged, and the severity
 is as the readings judged it. The figures in the first table come from quick
 device-level ngspice runs, with no layout and no extraction.
 
-The library primitives and four small cells (``guard_ring_nfet``,
-``guard_ring_pfet``, ``pmos_mirror_group`` and ``latch_pair``) exist so far.
+The library primitives and the cells of the floating domain (the guard-ring
+cells, both mirror groups, the latch pair, the MUX pair, the output buffer and
+the HSG receiver) exist so far.
 A row whose covering bench, row or run does not exist yet says so, and names
 what will cover it.
 
@@ -38,8 +39,11 @@ Findings
        that the switch makes, and drives HSG from the delayed state, never
        from VOUT. The HSG receiver is buffered, with hysteresis and a rising
        threshold below 1.5 V at every corner.
-     - Not built yet: the cmti_high_rise and cmti_low_fall rows at plateau
-       1.5 V, and a receiver threshold run at every corner.
+     - The receiver's own rows hsg_rise_threshold, hsg_fall_threshold and
+       hsg_hysteresis, each at every corner and over 40 mismatch samples, on
+       the bench ``xschem/tb_hsg_receiver.sch`` (see ``doc/hsg_receiver.rst``).
+       Not built yet: the cmti_high_rise and cmti_low_fall rows at plateau
+       1.5 V, which need the whole shifter.
    * - DR-2
      - The latch was sized small to catch the doubled-mirror fault
      - The plan made the latch as small as the CMTI rows allow so that the
@@ -229,5 +233,7 @@ the rule that the part will follow when it is built.
        arrival. The receiver-to-switch delay
        gets a budget, and the margin must hold with the select late.
      - The project row cmti_high_rise_select_late.
-     - Not built yet, because the cmti bench and the HSG receiver do not
-       exist.
+     - Not built yet, because the cmti bench does not exist. The receiver
+       exists, and its extracted delay from threshold to settled selects is
+       0.83 to 1.39 ns over the corners (``doc/hsg_receiver.rst``), so the
+       select does arrive late on a 1 V/ns gate rise.

@@ -100,3 +100,21 @@ def array(layout, cell_name, name, w, l, pattern, devices, order):
         nearest = min(real, key=lambda other: abs(other - position))
         finger.length = drawn[letters[nearest]][2]
     return draw_row(layout, cell_name, kind, width, fingers, order)
+
+
+def chain(devices, counts):
+    """A pattern that runs the devices in the given order, sharing a diffusion wherever the nets allow.
+
+    Each device's fingers stand together; a device whose nets cannot meet the strip before it starts a new island.
+    """
+    pattern, end = "", None
+    for letter, count in counts.items():
+        drain, _gate, source = devices[letter]
+        if end is not None and end not in (drain, source):
+            pattern += GAP
+            end = None
+        start = end if end is not None else source
+        other = drain if start == source else source
+        pattern += letter * count
+        end = start if count % 2 == 0 else other
+    return pattern

@@ -148,7 +148,8 @@ def draw_row(layout, name, kind, width, fingers, order):
     reach = dbu(RULES["via.5a"]) + dbu(RULES["via.1a"]) // 2
     for position, net in enumerate(nets):
         low = bottom + position * (track + dbu(TRACK_SPACE))
-        row.tracks[net] = rect(cell, "met2", -reach, low, total + reach, low + track)
+        reached = [terminal[0] for terminal in terminals if terminal[2] == net]
+        row.tracks[net] = rect(cell, "met2", min(reached) - reach, low, max(reached) + reach, low + track)
 
     # LANES
     for centre, start, net in terminals:

@@ -102,3 +102,13 @@ def test_length_under_minimum_for_one_device_is_refused(layout):
     devices = {"A": ("OUT", "IN", "VSS"), "B": ("X", "IN", "VSS")}
     with pytest.raises(DrawError, match="under the"):
         array(layout, "row", "nfet_g5v0d10v5", 2, {"A": 0.5, "B": 0.495}, "DAABBD", devices, ["VSS", "IN", "OUT", "X"])
+
+
+def test_chain_shares_where_it_can_and_breaks_where_it_cannot():
+    from easel.array import chain
+    devices = {"A": ("Y1", "IN", "VSS"), "B": ("Y2", "Y1", "VSS"), "C": ("X", "IN", "VSS"),
+               "E": ("Y1", "IN", "X"), "F": ("Z", "Y2", "W")}
+    pattern = chain(devices, {"A": 2, "B": 2, "C": 1, "E": 1, "F": 2})
+    assert pattern == "AABBCE|FF"
+    fingers = parse(pattern, devices)
+    assert fingers[5].right == "Y1" and fingers[6] is None

@@ -12,6 +12,7 @@ PORTS = {
     "nmos_mirror_group": {"IN", "OUT1", "OUT2", "VSSH", "VDDH"},
     "mux_pair": {"VX", "VY", "SEL", "SELB", "VA", "VB", "P5", "N5", "P10", "N10", "VDDH", "VSSH"},
     "output_buffer": {"VX", "VY", "VOUT", "VDDH", "VSSH"},
+    "hsg_receiver": {"HSG", "SEL", "SELB", "VDDH", "VSSH"},
 }
 
 

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..tech import DBU, LAYERS, RULES, dbu
 from ..route import rect
-from . import guard_ring, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group
+from . import guard_ring, hsg_receiver, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group
 
 CELLS = {
     "guard_ring_nfet": guard_ring.nfet,
@@ -14,6 +14,7 @@ CELLS = {
     "nmos_mirror_group": nmos_mirror_group.build,
     "mux_pair": mux_pair.build,
     "output_buffer": output_buffer.build,
+    "hsg_receiver": hsg_receiver.build,
 }
 
 

@@ -48,10 +48,11 @@ def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH"):
 
     # RISERS
     if risers:
-        left = max(lower.tracks[risers[0]].left, tracks[risers[0]].left)
-        x = left + dbu(0.6)
+        x = lower.bbox().left + dbu(0.6)
         for net in risers:
             y0, y1 = lower.tracks[net].center().y, tracks[net].center().y
+            for track in (lower.tracks[net], tracks[net]):
+                stretch(top, track, x)
             route.via2(top, x, y0)
             route.via2(top, x, y1)
             width = dbu(RISER)
@@ -66,6 +67,13 @@ def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH"):
     for net in (low, high):
         pins[net] = pins[net]
     return pins
+
+
+def stretch(top, track, x):
+    """Stretch a met2 track sideways, where needed, to take a via2 at x."""
+    pad = dbu(0.2)
+    if track.left > x - pad or track.right < x + pad:
+        rect(top, "met2", min(track.left, x - pad), track.bottom, max(track.right, x + pad), track.top)
 
 
 def bottom_side(metal, strap):

@@ -1,0 +1,65 @@
+Cells
+=====
+
+Each cell below is built by ``make`` from its generator in ``easel/cells/``
+and has an xschem schematic in ``xschem/``. Each passes DRC in KLayout and
+Magic, LVS with netgen and extraction in ``signoff run
+signoff/level_shifter.toml``. W is the total width of a device in um and L
+its length. The area is that of the layout's bounding box and the wiring is
+the extracted capacitance of its wires, both from the run of 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 20 8 8
+
+   * - cell
+     - contents
+     - ports
+     - area (um2)
+     - wiring (fF)
+   * - guard_ring_nfet
+     - one nfet_g5v0d10v5 (W 4, L 0.5, 4 fingers) in its p+ ring
+     - D G S B
+     - 37.2
+     - 4.4
+   * - guard_ring_pfet
+     - one pfet_g5v0d10v5 (W 4, L 0.5, 4 fingers) in an n-well with its n+ ring
+     - D G S B
+     - 41.3
+     - 10.2
+   * - pmos_mirror_group
+     - pfet_g5v0d10v5 diode and three outputs (each W 4, L 1, 4 fingers), pattern DAABBCCEEEECCBBAAD, n+ ring
+     - IN OUT1 OUT2 OUT3 VDDH
+     - 194.0
+     - 43.7
+   * - nmos_mirror_group
+     - nfet_g5v0d10v5 diode and two outputs (each W 2, L 1, 4 fingers), pattern DAABBCCCCBBAAD, in the isolated p-well of a tub with its p+ ring
+     - IN OUT1 OUT2 VSSH VDDH
+     - 293.3
+     - 75.7
+   * - latch_pair
+     - cross-coupled inverters (each device W 2, L 0.5, 4 fingers), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
+     - VX VY VDDH VSSH
+     - 269.9
+     - 63.4
+   * - mux_pair
+     - two transmission-gate 2:1 MUXes and the switches PM5, PM10, NM5 and NM10, in a tub
+     - VX VY SEL SELB VA VB P5 N5 P10 N10 VDDH VSSH
+     - 555.8
+     - 152.9
+   * - output_buffer
+     - two inverters from VY to VOUT and a dummy inverter on VX, in a tub
+     - VX VY VOUT VDDH VSSH
+     - 326.6
+     - 78.9
+   * - hsg_receiver
+     - the HSG receiver with hysteresis and its select buffers, in a tub (doc/hsg_receiver.rst)
+     - HSG SEL SELB VDDH VSSH
+     - 1234.2
+     - 347.6
+
+Every floating-domain cell sits in its own deep n-well tub, closed by an
+n-well ring with n+ taps at VDDH. Its NMOS devices stand in the isolated p-well
+inside a p+ ring at VSSH, and its PMOS devices in the tub's n-well inside an n+
+ring at VDDH. The rows bring every terminal up to a bank of met2 tracks, and
+met3 risers join the nets that both rows share.
