@@ -3,7 +3,8 @@ XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
 CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair \
-	nmos_mirror_group mux_pair output_buffer hsg_receiver
+	nmos_mirror_group mux_pair output_buffer hsg_receiver \
+	pulldown_pair
 
 BENCHES = hsg_receiver
 

@@ -65,7 +65,9 @@ def draw_row(layout, name, kind, width, fingers, order):
     Tracks are stacked above the gate contacts in the given net order, nearest first.
     """
     cell = layout.create_cell(name)
-    sd = dbu(SOURCE_DRAIN)
+    # Lanes over a strip and a gate must clear each other, which short gates cannot give.
+    shortest = min(finger.length for finger in fingers if finger is not BREAK)
+    sd = max(dbu(SOURCE_DRAIN), 2 * (dbu(LANE) + dbu(RULES["m1.2"])) - shortest)
     contact = dbu(RULES["licon.1"])
     islands = [[]]
     for finger in fingers:
@@ -125,7 +127,7 @@ def draw_row(layout, name, kind, width, fingers, order):
         head = max(finger.length, contact + 2 * dbu(RULES["licon.8"]))
         rect(cell, "poly", box.left, -dbu(RULES["poly.8"]), box.right, poly_top)
         if head > finger.length:
-            rect(cell, "poly", centre - head // 2, head_low - dbu(RULES["licon.8"]), centre + head // 2, poly_top)
+            rect(cell, "poly", centre - head // 2, head_low - dbu(RULES["licon.8a"]), centre + head // 2, poly_top)
         rect(cell, "licon", centre - contact // 2, head_low, centre + contact // 2, head_high)
         li_low, li_high = strap(head_low, head_high)
         rect(cell, "li", centre - contact // 2, li_low, centre + contact // 2, li_high)

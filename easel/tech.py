@@ -32,6 +32,7 @@ LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # RULES (um), named as in the SKY130 periphery rule manual
 RULES = {
+    "poly.1a": 0.15,         # poly width, the thin-oxide gate length
     "poly.8": 0.13,          # poly extension beyond diffusion
     "hvpoly.13": 0.5,        # gate length inside hvi
     "hvdifftap.19": 0.33,    # n-well enclosure of an n+ tap inside hvi
@@ -52,6 +53,7 @@ RULES = {
     "li.6": 0.0561,          # li area
     "ct.1": 0.17,            # mcon size
     "ct.2": 0.19,            # mcon spacing
+    "m1.2": 0.14,            # met1 spacing
     "m1.5": 0.06,            # met1 enclosure of mcon on one of two adjacent sides
     "via.1a": 0.15,          # via size
     "via.4a": 0.055,         # met1 enclosure of via
@@ -82,8 +84,9 @@ class Device:
 
 
 # DEVICE TABLE
-# Thin-oxide devices come with the low-side cells; their rows go here.
 DEVICES = {
+    "nfet_01v8": Device("nfet_01v8", "n", False, RULES["poly.1a"], 0.42),
+    "pfet_01v8": Device("pfet_01v8", "p", False, RULES["poly.1a"], 0.42),
     "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "n", True, RULES["hvpoly.13"], 0.42),
     "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "p", True, RULES["hvpoly.13"], 0.42),
 }

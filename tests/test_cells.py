@@ -13,6 +13,7 @@ PORTS = {
     "mux_pair": {"VX", "VY", "SEL", "SELB", "VA", "VB", "P5", "N5", "P10", "N10", "VDDH", "VSSH"},
     "output_buffer": {"VX", "VY", "VOUT", "VDDH", "VSSH"},
     "hsg_receiver": {"HSG", "SEL", "SELB", "VDDH", "VSSH"},
+    "pulldown_pair": {"GS", "GR", "DS", "DR", "VSSL"},
 }
 
 

@@ -4,7 +4,8 @@ import klayout.db as db
 
 from ..tech import DBU, LAYERS, RULES, dbu
 from ..route import rect
-from . import guard_ring, hsg_receiver, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group
+from . import (guard_ring, hsg_receiver, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group,
+               pulldown_pair)
 
 CELLS = {
     "guard_ring_nfet": guard_ring.nfet,
@@ -15,6 +16,7 @@ CELLS = {
     "mux_pair": mux_pair.build,
     "output_buffer": output_buffer.build,
     "hsg_receiver": hsg_receiver.build,
+    "pulldown_pair": pulldown_pair.build,
 }
 
 
@@ -25,14 +27,14 @@ def build(name):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell(name)
-    CELLS[name](layout, top)
+    thick = CELLS[name](layout, top)
     top.flatten(True)
-    finish(top)
+    finish(top, thick)
     return layout, top
 
 
-def finish(top):
-    """Merge each layer and cover thick-oxide work with one hvi shape."""
+def finish(top, thick=None):
+    """Merge each layer and cover thick-oxide work with hvi: the boxes in thick, or the whole cell if None."""
     layout = top.layout()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -41,10 +43,9 @@ def finish(top):
         region = db.Region(top.shapes(index))
         top.shapes(index).clear()
         top.shapes(index).insert(region.merged())
-    thick = db.Region(top.shapes(layout.layer(*LAYERS["diff"]))) + db.Region(top.shapes(layout.layer(*LAYERS["tap"])))
-    if not thick.is_empty():
-        margin = dbu(RULES["hvdifftap.22"])
-        box = top.bbox().enlarged(margin, margin)
+    margin = dbu(RULES["hvdifftap.22"])
+    for box in [top.bbox()] if thick is None else thick:
+        box = box.enlarged(margin, margin)
         rect(top, "hvi", box.left, box.bottom, box.right, box.top)
 
 

@@ -1,7 +1,8 @@
 import klayout.db as db
 
 from .. import route
-from ..ring import STRAP, around, tub
+from ..ring import STRAP, around
+from ..ring import tub as deep_tub
 from ..route import rect
 from ..tech import RULES, dbu
 
@@ -16,6 +17,11 @@ def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH"):
     n-well inside its own n+ ring at high. Both rows face their tracks inward, and a met3 riser joins each
     net of risers across the rings. Returns the pins placed: {net: (metal, box)}.
     """
+    return stack(top, lower, upper, risers, low, high, tub=True)
+
+
+def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=False):
+    """The same rows and rings on the substrate, or in a tub."""
     strap = dbu(STRAP)
     pins, rings, tracks = {}, [], {}
     if lower:
@@ -36,15 +42,18 @@ def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH"):
         rings.append(n_ring)
 
     # TUB
-    contents = rings[0].outer
-    for ring in rings[1:]:
-        contents += ring.outer
-    deep, tub_ring = tub(top, contents)
-    if upper:
-        reach = dbu(RULES["nwell.5"])
-        rect(top, "nwell", deep.left - reach, n_ring.well.bottom, deep.right + reach, deep.top + reach)
-        route.tie(top, tracks[high], tub_ring.metal, strap)
-    pins[high] = ("met1", bottom_side(tub_ring.metal, strap))
+    if tub:
+        contents = rings[0].outer
+        for ring in rings[1:]:
+            contents += ring.outer
+        deep, tub_ring = deep_tub(top, contents)
+        if upper:
+            reach = dbu(RULES["nwell.5"])
+            rect(top, "nwell", deep.left - reach, n_ring.well.bottom, deep.right + reach, deep.top + reach)
+            route.tie(top, tracks[high], tub_ring.metal, strap)
+        pins[high] = ("met1", bottom_side(tub_ring.metal, strap))
+    elif upper:
+        pins[high] = ("met1", bottom_side(n_ring.metal, strap))
 
     # RISERS
     if risers:
@@ -64,8 +73,6 @@ def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH"):
     for row_tracks in (lower.tracks if lower else {}, tracks):
         for net, box in row_tracks.items():
             pins.setdefault(net, ("met2", box))
-    for net in (low, high):
-        pins[net] = pins[net]
     return pins
 
 
