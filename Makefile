@@ -1,4 +1,4 @@
-PYTHON ?= python3
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
@@ -24,7 +24,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 EASEL_SOURCES = $(wildcard easel/*.py easel/cells/*.py)
 
-.PHONY: all test check clean
+.PHONY: all test check clean check-guard-rings
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) $(LAYOUTS) $(BENCH_DECKS)
@@ -54,7 +54,10 @@ build/gds/%.gds: $(EASEL_SOURCES)
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check-guard-rings: $(LAYOUTS)
+	$(PYTHON) -m easel.check $(LAYOUTS)
+
+check: all test check-guard-rings
 	$(SIGNOFF) run signoff/level_shifter.toml
 
 clean:

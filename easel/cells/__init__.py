@@ -52,8 +52,10 @@ def finish(top, thick=None):
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: python -m easel.cells CELL OUT.gds")
-    layout, _ = build(argv[1])
-    layout.write(argv[2])
+    layout, top = build(argv[1])
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(argv[2], options)
 
 
 if __name__ == "__main__":
