@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 
 CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair \
 	nmos_mirror_group mux_pair output_buffer hsg_receiver \
-	pulldown_pair
+	pulldown_pair pulse_generator
 
-BENCHES = hsg_receiver
+BENCHES = hsg_receiver pulse_generator
 
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 

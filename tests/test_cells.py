@@ -14,6 +14,7 @@ PORTS = {
     "output_buffer": {"VX", "VY", "VOUT", "VDDH", "VSSH"},
     "hsg_receiver": {"HSG", "SEL", "SELB", "VDDH", "VSSH"},
     "pulldown_pair": {"GS", "GR", "DS", "DR", "VSSL"},
+    "pulse_generator": {"VIN", "GS", "GR", "VDDL", "VSSL"},
 }
 
 

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..tech import DBU, LAYERS, RULES, dbu
 from ..route import rect
 from . import (guard_ring, hsg_receiver, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group,
-               pulldown_pair)
+               pulldown_pair, pulse_generator)
 
 CELLS = {
     "guard_ring_nfet": guard_ring.nfet,
@@ -17,6 +17,7 @@ CELLS = {
     "output_buffer": output_buffer.build,
     "hsg_receiver": hsg_receiver.build,
     "pulldown_pair": pulldown_pair.build,
+    "pulse_generator": pulse_generator.build,
 }
 
 

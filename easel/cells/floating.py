@@ -57,8 +57,7 @@ def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=F
 
     # RISERS
     if risers:
-        x = lower.bbox().left + dbu(0.6)
-        for net in risers:
+        for net, x in riser_places(risers, lower.tracks, tracks):
             y0, y1 = lower.tracks[net].center().y, tracks[net].center().y
             for track in (lower.tracks[net], tracks[net]):
                 stretch(top, track, x)
@@ -67,13 +66,25 @@ def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=F
             width = dbu(RISER)
             column = rect(top, "met3", x - width // 2, min(y0, y1) - width // 2, x + width // 2, max(y0, y1) + width // 2)
             pins[net] = ("met3", column)
-            x += width + dbu(RISER_SPACE)
 
     # ONE-ROW NETS
     for row_tracks in (lower.tracks if lower else {}, tracks):
         for net, box in row_tracks.items():
             pins.setdefault(net, ("met2", box))
     return pins
+
+
+def riser_places(nets, lower, upper):
+    """Each riser as near as it can stand to the middle of its two tracks, at least a riser pitch apart."""
+    pitch = dbu(RISER) + dbu(RISER_SPACE)
+    wanted = sorted(((lower[net].center().x + upper[net].center().x) // 2, net) for net in nets)
+    placed, last = [], None
+    for x, net in wanted:
+        x = x if last is None else max(x, last + pitch)
+        x -= x % 5
+        placed.append((net, x))
+        last = x
+    return placed
 
 
 def stretch(top, track, x):

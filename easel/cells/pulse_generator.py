@@ -1,0 +1,53 @@
+from ..array import array, chain
+from .floating import stack, label_ports
+
+CHAIN = 11   # inverters after VINB: D10 feeds the set gate, D11 the reset gate
+
+
+def tables():
+    """NMOS and PMOS as letter: ((drain, gate, source), total W, L, fingers), in drawing order."""
+    nmos, pmos = {}, {}
+    letters = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
+
+    def put(table, nets, w, l, fingers):
+        table[letters[len(table)]] = (nets, w, l, fingers)
+
+    # INPUT INVERTER AND DELAY CHAIN
+    put(nmos, ("VINB", "VIN", "VSSL"), 0.84, 0.15, 2)
+    put(pmos, ("VINB", "VIN", "VDDL"), 3.36, 0.15, 4)
+    previous = "VINB"
+    for stage in range(1, CHAIN + 1):
+        put(nmos, (f"D{stage}", previous, "VSSL"), 0.42, 0.44, 1)
+        put(pmos, (f"D{stage}", previous, "VDDL"), 1.68, 0.15, 2)
+        previous = f"D{stage}"
+
+    # EDGE GATES: SETB = NAND(VIN, D10), RESETB = NAND(VINB, D11)
+    for out, first, late, middle in (("SETB", "VIN", "D10", "XS"), ("RESETB", "VINB", "D11", "XR")):
+        put(nmos, (out, first, middle), 0.84, 0.15, 2)
+        put(nmos, (middle, late, "VSSL"), 0.84, 0.15, 2)
+        put(pmos, (out, first, "VDDL"), 0.84, 0.15, 1)
+        put(pmos, (out, late, "VDDL"), 0.84, 0.15, 1)
+
+    # GATE DRIVERS
+    for out, source in (("GS", "SETB"), ("GR", "RESETB")):
+        put(nmos, (out, source, "VSSL"), 1.68, 0.15, 4)
+        put(pmos, (out, source, "VDDL"), 3.36, 0.15, 4)
+    return nmos, pmos
+
+
+def row(layout, name, kind, table, rail, order):
+    devices = {letter: nets for letter, (nets, _w, _l, _n) in table.items()}
+    counts = {letter: fingers for letter, (_nets, _w, _l, fingers) in table.items()}
+    widths = {letter: w for letter, (_nets, w, _l, _n) in table.items()}
+    lengths = {letter: l for letter, (_nets, _w, l, _n) in table.items()}
+    return array(layout, name, kind, widths, lengths, chain(devices, counts), devices, [rail, *order])
+
+
+def build(layout, top):
+    nmos, pmos = tables()
+    shared = ["VIN", "VINB", *[f"D{stage}" for stage in range(1, CHAIN + 1)], "SETB", "RESETB", "GS", "GR"]
+    lower = row(layout, f"{top.name}_n", "nfet_01v8", nmos, "VSSL", [*shared, "XS", "XR"])
+    upper = row(layout, f"{top.name}_p", "pfet_01v8", pmos, "VDDL", shared)
+    pins = stack(top, lower, upper, risers=shared)
+    label_ports(top, pins, ["VIN", "GS", "GR", "VDDL", "VSSL"])
+    return []

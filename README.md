@@ -1,6 +1,6 @@
 # EASEL
 
-EASEL is a Python library that draws SKY130 analog layout with `klayout.db`. It builds every cell from its own device primitives: thick-oxide MOSFETs (nfet_g5v0d10v5 and pfet_g5v0d10v5, with the thin-oxide devices to follow for the low-side cells), interdigitated arrays with dummies, matched current-mirror groups, cross-coupled pairs, guard rings and deep n-well tubs. No kit PCell or kit cell is copied, and only the kit's device models are used.
+EASEL is a Python library that draws SKY130 analog layout with `klayout.db`. It builds every cell from its own device primitives: thin- and thick-oxide MOSFETs (nfet_01v8, pfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5), interdigitated arrays with dummies, matched current-mirror groups, cross-coupled pairs, guard rings and deep n-well tubs. No kit PCell or kit cell is copied, and only the kit's device models are used.
 
 Release 1 proves the library on a dynamic MUX-driven pulse-triggered level shifter, which moves an edge from a 1.8 V low-side domain into a 5 V floating domain. A plain PTAC shifter is drawn from the same cells for comparison. Release 2 adds a low-noise, fully differential folded-cascode OTA.
 
@@ -14,9 +14,10 @@ We use three make targets from the top of the repository:
 |---|---|
 | `make` | builds every view from source: xschem netlists into build/xschem/, layouts into build/gds/ |
 | `make test` | runs the unit tests with pytest |
-| `make check` | runs `make`, `make test` and `signoff run signoff/level_shifter.toml` whole, and fails when any of them fails |
+| `make check-guard-rings` | runs our own guard-ring check (`python -m easel.check`) on every built layout |
+| `make check` | runs `make`, `make test`, `make check-guard-rings` and `signoff run signoff/level_shifter.toml` whole, and fails when any of them fails |
 
-The test command of the project is `make check`. CI runs `.ci/run`, which installs what it needs, prints the open items and then calls `make check`. The Python interpreter is chosen with `PYTHON=`, for example `make check PYTHON=$PWD/.venv/bin/python`.
+The test command of the project is `make check`. CI runs `.ci/run`, which installs what it needs, prints the open items and then calls `make check`. The Python interpreter is chosen with `PYTHON=`, for example `make check PYTHON=$PWD/.venv/bin/python`; without it make takes .venv/bin/python where that exists, and python3 otherwise.
 
 ## Sign-off
 
@@ -56,12 +57,12 @@ xschem stops without writing a netlist when `$HOME/.xschem` is missing, so that 
 
 | folder | contents |
 |---|---|
-| easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs and routing |
+| easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs, routing and the guard-ring check |
 | easel/cells/ | the cell generators, which write build/gds/CELL.gds |
 | xschem/ | schematics of every cell and the testbenches |
 | signoff/ | the sign-off configuration, the specification and the pending list |
-| tests/ | unit tests |
-| doc/ | design notes, among them the design-review table |
+| tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design notes: the cells, the HSG receiver, the pulse generator and the design-review table |
 | build/ | everything that is generated (not committed) |
 
 GDS, extraction, waveform and log files are never committed. They are rebuilt from source by `make`.
