@@ -6,7 +6,7 @@ and has an xschem schematic in ``xschem/``. Each passes DRC in KLayout and
 Magic, LVS with netgen and extraction in ``signoff run
 signoff/level_shifter.toml``. W is the total width of a device in um and L
 its length. The area is that of the layout's bounding box and the wiring is
-the extracted capacitance of its wires, both from the run of 2026-12-21.
+the extracted capacitance of its wires, both from ``make check`` of 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -41,25 +41,39 @@ the extracted capacitance of its wires, both from the run of 2026-12-21.
      - cross-coupled inverters (each device W 2, L 0.5, 4 fingers), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
      - VX VY VDDH VSSH
      - 269.9
-     - 63.4
+     - 62.9
    * - mux_pair
      - two transmission-gate 2:1 MUXes and the switches PM5, PM10, NM5 and NM10, in a tub
      - VX VY SEL SELB VA VB P5 N5 P10 N10 VDDH VSSH
      - 555.8
-     - 152.9
+     - 152.3
    * - output_buffer
      - two inverters from VY to VOUT and a dummy inverter on VX, in a tub
      - VX VY VOUT VDDH VSSH
      - 326.6
-     - 78.9
+     - 75.3
    * - hsg_receiver
      - the HSG receiver with hysteresis and its select buffers, in a tub (doc/hsg_receiver.rst)
      - HSG SEL SELB VDDH VSSH
      - 1234.2
-     - 347.6
+     - 329.8
+   * - pulldown_pair
+     - the interface pulldowns MS and MR (nfet_g5v0d10v5, each W 4, L 0.5, 2 fingers), mirror images about one axis, each in a p+ ring at VSSL
+     - GS GR DS DR VSSL
+     - 67.4
+     - 4.4
+   * - pulse_generator
+     - thin-oxide input inverter, three-stage delay chain, two NAND edge gates and two gate drivers, p+ ring at VSSL and n+ ring at VDDL (doc/pulse_generator.rst)
+     - VIN GS GR VDDL VSSL
+     - 794.4
+     - 152.6
 
 Every floating-domain cell sits in its own deep n-well tub, closed by an
 n-well ring with n+ taps at VDDH. Its NMOS devices stand in the isolated p-well
 inside a p+ ring at VSSH, and its PMOS devices in the tub's n-well inside an n+
 ring at VDDH. The rows bring every terminal up to a bank of met2 tracks, and
 met3 risers join the nets that both rows share.
+
+The low-side cells stand on the substrate instead: their NMOS devices in a p+
+ring at VSSL, their PMOS devices in an n-well inside an n+ ring at VDDL, with
+no tub and no thick-oxide marker over the thin-oxide devices.

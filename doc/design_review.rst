@@ -235,5 +235,5 @@ the rule that the part will follow when it is built.
      - The project row cmti_high_rise_select_late.
      - Not built yet, because the cmti bench does not exist. The receiver
        exists, and its extracted delay from threshold to settled selects is
-       0.83 to 1.39 ns over the corners (``doc/hsg_receiver.rst``), so the
+       0.72 to 1.31 ns over the corners (``doc/hsg_receiver.rst``), so the
        select does arrive late on a 1 V/ns gate rise.

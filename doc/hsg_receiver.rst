@@ -247,10 +247,10 @@ never fall back.
 Extracted results
 -----------------
 
-Made by ``signoff run signoff/level_shifter.toml`` on 2026-12-21, on the
-layout that ``make`` builds (347.6 fF of wiring, 1234 um2). Delays run from
-HSG crossing its threshold at 1 V/ns to the later select settling at 90 % of
-its swing, with 20 fF on each select.
+Made by ``make check`` (which runs ``signoff run signoff/level_shifter.toml``)
+on 2026-12-21, on the layout that ``make`` builds (329.8 fF of wiring,
+1234 um2). Delays run from HSG crossing its threshold at 1 V/ns to the later
+select settling at 90 % of its swing, with 20 fF on each select.
 
 .. list-table::
    :header-rows: 1
@@ -265,62 +265,62 @@ its swing, with 20 fF on each select.
      - current (nA)
    * - tt
      - 0.960
-     - 0.591
-     - 0.369
-     - 1.05
-     - 128
+     - 0.592
+     - 0.368
+     - 0.98
+     - 118
      - 0.8
    * - ss_hot
      - 0.852
-     - 0.438
+     - 0.439
      - 0.413
-     - 1.39
-     - 202
+     - 1.31
+     - 174
      - 3.2
    * - ff_cold
      - 1.020
      - 0.723
      - 0.297
-     - 0.83
-     - 61
+     - 0.72
+     - 58
      - 1.3
    * - sf_hot
      - 0.762
      - 0.412
      - 0.350
-     - 1.31
-     - 99
+     - 1.22
+     - 88
      - 21.9
    * - fs_cold
      - 1.112
-     - 0.738
+     - 0.739
      - 0.373
-     - 0.93
-     - 112
+     - 0.87
+     - 108
      - 0.2
    * - ss_hot_hv
      - 0.896
      - 0.558
      - 0.337
-     - 1.29
-     - 67
+     - 1.22
+     - 54
      - 66.1
    * - ss_cold_hv
      - 1.065
-     - 0.699
-     - 0.366
-     - 0.95
-     - 132
+     - 0.700
+     - 0.365
+     - 0.89
+     - 125
      - 0.2
 
 Over the 40 mismatch samples at tt the rising threshold ran from 0.957 to
-0.963 V, the falling threshold from 0.584 to 0.599 V and the hysteresis from
-0.360 to 0.377 V. The worst margins are 0.088 V on the rising threshold
+0.963 V, the falling threshold from 0.584 to 0.600 V and the hysteresis from
+0.359 to 0.376 V. The worst margins are 0.088 V on the rising threshold
 (fs_cold), 0.112 V on the falling threshold (sf_hot) and 0.097 V on the
 hysteresis (ff_cold).
 
-Extraction roughly doubles both delays. The rising delay of up to 1.39 ns
-means that on a 1 V/ns gate rise the selects settle about 0.7 ns after HSG
+Extraction roughly doubles both delays. The rising delay of up to 1.31 ns
+means that on a 1 V/ns gate rise the selects settle about 0.66 ns after HSG
 reaches the 1.5 V plateau at ss_hot, so a slew that starts on arrival finds
 the select late. The shifter's row cmti_high_rise_select_late will judge that
 case once the cmti bench exists.

@@ -8,8 +8,8 @@ turns on MR. Both gates swing from VSSL to VDDL. The cell sits in the low-side
 domain and uses thin-oxide devices only (nfet_01v8 and pfet_01v8), with every
 NMOS body on VSSL and every PMOS body on VDDL.
 
-The rows are judged on the extracted netlist once the layout exists. Every
-figure in this note is a schematic figure until the extracted ones replace it.
+The rows are judged on the extracted netlist, and every figure in this note is
+an extracted figure unless it says otherwise.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -37,14 +37,17 @@ figure in this note is a schematic figure until the extracted ones replace it.
 Design
 ------
 
-An input inverter (MP0/MN0) gives VINB. Eleven inverters (MP1/MN1 to
-MP11/MN11) delay VINB to D1 ... D11, so the odd taps follow VIN and the even
-taps follow VINB. Two NAND gates make the pulses:
+An input inverter (MP0/MN0) gives VINB. Three inverters (MP1/MN1 to MP3/MN3)
+delay VINB to D1, D2 and D3, so D1 and D3 follow VIN and D2 follows VINB. Two
+NAND gates make the pulses:
 
-- SETB = not (VIN and D10) goes low on the rising edge of VIN and returns
-  once that edge has passed MN0/MP0 and ten chain stages.
-- RESETB = not (VINB and D11) goes low when VINB rises and returns once that
-  edge has passed eleven chain stages.
+- SETB = not (VIN and D2) goes low on the rising edge of VIN and returns once
+  that edge has passed MN0/MP0 and two chain stages.
+- RESETB = not (VINB and D3) goes low when VINB rises and returns once that
+  edge has passed three chain stages.
+
+In the layout generator the chain length is the constant ``CHAIN``, and the
+set gate takes D(CHAIN - 1) and the reset gate D(CHAIN).
 
 Two inverters (MPGS/MNGS and MPGR/MNGR) drive GS and GR from SETB and RESETB.
 The edge gates are NAND gates rather than NOR gates because the driver
@@ -53,26 +56,38 @@ series stack in NMOS. In each NAND the input that arrives last (VIN or VINB)
 drives the device next to the output, so the middle node of the stack is
 already discharged when the pulse starts.
 
-Both widths pass through eleven inverting stages, so the set and reset widths
-agree within 1 % at every corner. The reset delay is longer than the set delay
-by the input inverter, 18 to 40 ps. VIN drives only the input inverter and the
-set NAND.
+The set width runs through the falling edge of VINB and two chain stages, the
+reset width through three chain stages. MN0 is sized so that VINB falls in
+about the time of a chain stage's falling edge, which keeps the set and reset
+widths within 4 % of each other at every corner and within 1 % at four of the
+seven. MN0 sets neither delay, because the set pulse starts from VIN and the
+reset pulse from the rising edge of VINB. The reset delay is longer than the
+set delay by the input inverter, 54 to 119 ps. VIN drives only the input
+inverter and the set NAND.
 
 The width should shrink as the pulldown current grows, since their product
 is the charge that a pulse delivers to the mirror. Every chain stage has a
-long, narrow NMOS (0.42/0.44 um) and a short, wide PMOS (1.68/0.15 um), so the
-falling edge of each stage takes most of its delay and the chain follows the
-NMOS, as the pulldown does. Width times pulldown current stays between 0.275
-and 0.314 pC over the seven corners, within 7 % of the mean. The extremes are
-the skewed corners, fs_cold lowest and sf_hot highest. In early sizing runs
-with five stages, a chain with L = 0.5 um on both device types spread by a
-factor of 1.21, and one with the long PMOS instead by 1.35.
+long NMOS (0.84/0.42 um) and a short, wide PMOS (3.36/0.15 um), so the falling
+edges of the chain follow the NMOS, as the pulldown does. Width times pulldown
+current stays between 0.274 and 0.316 pC over the seven corners, within 7 % of
+the mean. The extremes are the skewed corners, fs_cold lowest and sf_hot
+highest. In the schematic sizing runs with five stages, a chain with
+L = 0.5 um on both device types spread by a factor of 1.21, and one with the
+long PMOS instead by 1.35.
+
+Most of the width comes from wiring. The layout brings every terminal up to a
+bank of met2 tracks, one track per net, with met3 risers between the NMOS and
+PMOS rows. Extraction gives D1 10 fF and D2, D3, VINB, SETB and RESETB 19 to
+23 fF of wiring each, while the input of a chain stage is about 7 fF of gate.
+On the schematic alone the same sizes give pulses of 0.15 to 0.35 ns, which
+miss every window. A change to the routing will therefore move the widths, and
+the sizing must be checked again on the extracted netlist.
 
 Sizes
 ~~~~~
 
 Every NMOS finger is 0.42 um wide and every PMOS finger 0.84 um wide. W is the
-total width. For the chain, k runs from 1 to 11 and D0 stands for VINB.
+total width. For the chain, k runs from 1 to 3 and D0 stands for VINB.
 
 .. list-table::
    :header-rows: 1
@@ -93,36 +108,36 @@ total width. For the chain, k runs from 1 to 11 and D0 stands for VINB.
      - VIN
      - VDDL
      - VDDL
-     - 3.36
+     - 6.72
      - 0.15
-     - 4
+     - 8
    * - MN0
      - nfet_01v8
      - VINB
      - VIN
      - VSSL
      - VSSL
-     - 0.84
-     - 0.15
-     - 2
-   * - MP1 ... MP11
+     - 1.26
+     - 0.39
+     - 3
+   * - MP1 ... MP3
      - pfet_01v8
      - Dk
      - D(k-1)
      - VDDL
      - VDDL
-     - 1.68
+     - 3.36
      - 0.15
-     - 2
-   * - MN1 ... MN11
+     - 4
+   * - MN1 ... MN3
      - nfet_01v8
      - Dk
      - D(k-1)
      - VSSL
      - VSSL
+     - 0.84
      - 0.42
-     - 0.44
-     - 1
+     - 2
    * - MPS1
      - pfet_01v8
      - SETB
@@ -135,30 +150,30 @@ total width. For the chain, k runs from 1 to 11 and D0 stands for VINB.
    * - MPS2
      - pfet_01v8
      - SETB
-     - D10
+     - D2
      - VDDL
      - VDDL
-     - 0.84
+     - 3.36
      - 0.15
-     - 1
+     - 4
    * - MNS1
      - nfet_01v8
      - SETB
      - VIN
      - XS
      - VSSL
-     - 0.84
+     - 2.52
      - 0.15
-     - 2
+     - 6
    * - MNS2
      - nfet_01v8
      - XS
-     - D10
+     - D2
      - VSSL
      - VSSL
-     - 0.84
+     - 2.52
      - 0.15
-     - 2
+     - 6
    * - MPR1
      - pfet_01v8
      - RESETB
@@ -171,30 +186,30 @@ total width. For the chain, k runs from 1 to 11 and D0 stands for VINB.
    * - MPR2
      - pfet_01v8
      - RESETB
-     - D11
+     - D3
      - VDDL
      - VDDL
-     - 0.84
+     - 3.36
      - 0.15
-     - 1
+     - 4
    * - MNR1
      - nfet_01v8
      - RESETB
      - VINB
      - XR
      - VSSL
-     - 0.84
+     - 2.52
      - 0.15
-     - 2
+     - 6
    * - MNR2
      - nfet_01v8
      - XR
-     - D11
+     - D3
      - VSSL
      - VSSL
-     - 0.84
+     - 2.52
      - 0.15
-     - 2
+     - 6
    * - MPGS
      - pfet_01v8
      - GS
@@ -315,17 +330,22 @@ Each corner has one row for the set width and one for the reset width, named
 naming that corner alone. They are stretch rows until the benches of the
 whole shifter fix the width.
 
-At the 5.5 V corners the window is only 17 % wide, and the charge of the chain
-spreads by 14 % over the corners, so we centred the design on those corners.
-fs_cold holds the least charge, 3 % above its minimum, and ff_cold the most,
-2.5 % below its maximum. The tt width of 0.596 ns is just below the plan's
-first cut (0.6 to 1 ns), because the window at tt ends at 0.66 ns.
+At the 5.5 V corners the window is only 17 % wide, and the charge spreads by
+15 % over the corners. The pair that binds is fs_cold, whose width must reach
+0.46 ns, and ss_cold_hv, whose width must stay below 0.86 ns. fs_cold holds
+the least charge, 2.5 % above its minimum, and its reset width of 0.471 ns is
+2.4 % above the window. At ss_cold_hv the reset width of 0.847 ns is 1.5 %
+below the window's maximum. The tt widths of 0.593 and 0.597 ns are just below
+the plan's first cut (0.6 to 1 ns), because the window at tt ends at 0.66 ns.
 
-The pulse alone costs 4.0 to 4.9 pJ at these widths (the charge times
-5 V + 2 vfloat), highest at ff_cold, so the 5 pJ energy row leaves 0.1 to
-1.0 pJ for the latch, the mirrors and the low side. Even at Q_min the pulse
-would cost 3.7 to 4.3 pJ. The low side takes 0.11 to 0.18 pJ per
-transition from VDDL in the sizing runs.
+The pulse alone costs 4.1 to 4.9 pJ at these widths (the charge times
+5 V + 2 vfloat), highest at ss_cold_hv, so the 5 pJ energy row leaves 0.1 to
+0.9 pJ for the latch, the mirrors and the low side. Even at Q_min the pulse
+would cost 3.7 to 4.3 pJ. The low side takes 0.36 to 0.54 pJ per transition
+from VDDL on the extracted netlist, so at ss_cold_hv, ss_hot_hv and ff_cold
+the pulse and the low side together already pass 5 pJ. That figure is the
+bench's VDDL source current integrated over each edge and averaged over the
+two edges.
 
 Two rows bind. VIN at vdd / 2 to the gate at vdd / 2 may take at most 0.5 ns
 for each edge at every corner, which is the 0.25 ns for the input inverter and
@@ -377,20 +397,17 @@ wide after 0.25 ns) and a stand-in for the pulldowns. They also run it against
 generators that never pulse, that pulse on the wrong edges, that pass VIN
 through, and that idle high, and each of these must fail.
 
-Schematic results
------------------
+Results
+-------
 
-The sizing runs used a configuration, ``pulse_sizing.toml``, that held only
-``include = "signoff/level_shifter.toml"`` and a ``[[cell]]`` entry with
-``name = "pulse_generator"`` and ``layout = ""``. The table was made by
-``signoff sim pulse_sizing.toml pulse --schematic -j 4 --samples 0``, which
-runs the seven corners of the configuration and judges each window row at its
-own corner. Every row is met. The same command on
-``signoff/level_shifter.toml`` gave the same figures, although the cell is not
-yet listed there. The charge column is the wider of the two pulses times the
-pulldown current of the windows table.
+The extracted figures come from
+``signoff sim signoff/level_shifter.toml pulse -j 4 --samples 0``, run on
+2026-12-21. It extracts the layout, runs the seven corners of the
+configuration and judges each window row at its own corner. Every row is met.
+The charge column is the wider of the two pulses times the pulldown current
+of the windows table.
 
-.. list-table::
+.. list-table:: Extracted
    :header-rows: 1
    :widths: 14 20 11 11 11 11 11
 
@@ -403,66 +420,192 @@ pulldown current of the windows table.
      - charge (pC)
    * - tt
      - tt, 27 C, 1.80 V
-     - 0.596
-     - 0.596
-     - 0.083
-     - 0.105
-     - 0.301
+     - 0.597
+     - 0.593
+     - 0.140
+     - 0.207
+     - 0.302
    * - ss_hot
      - ss, 125 C, 1.60 V
-     - 0.958
-     - 0.955
-     - 0.122
-     - 0.150
-     - 0.284
+     - 0.989
+     - 0.954
+     - 0.219
+     - 0.307
+     - 0.294
    * - ff_cold
      - ff, -40 C, 1.95 V
-     - 0.416
-     - 0.419
-     - 0.063
-     - 0.081
-     - 0.305
+     - 0.402
+     - 0.411
+     - 0.102
+     - 0.156
+     - 0.298
    * - sf_hot
      - sf, 125 C, 1.60 V
+     - 0.789
      - 0.782
-     - 0.785
-     - 0.095
-     - 0.123
-     - 0.314
+     - 0.158
+     - 0.239
+     - 0.316
    * - fs_cold
      - fs, -40 C, 1.95 V
-     - 0.478
-     - 0.477
-     - 0.074
-     - 0.092
-     - 0.276
+     - 0.475
+     - 0.471
+     - 0.127
+     - 0.182
+     - 0.274
    * - ss_hot_hv
      - ss, 125 C, 1.60 V
-     - 0.958
-     - 0.955
-     - 0.122
-     - 0.150
-     - 0.284
+     - 0.989
+     - 0.954
+     - 0.219
+     - 0.307
+     - 0.294
    * - ss_cold_hv
      - ss, -40 C, 1.60 V
-     - 0.809
-     - 0.812
-     - 0.118
+     - 0.842
+     - 0.847
+     - 0.223
+     - 0.341
+     - 0.307
+
+The schematic figures of the same sizes come from
+``signoff sim signoff/level_shifter.toml pulse --schematic -j 4 --samples 0``,
+run on 2026-12-21. On the schematic only the two delay rows are met.
+
+.. list-table:: Schematic
+   :header-rows: 1
+   :widths: 14 20 11 11 11 11 11
+
+   * - corner
+     - process, temp, vdd
+     - set width (ns)
+     - reset width (ns)
+     - set delay (ns)
+     - reset delay (ns)
+     - charge (pC)
+   * - tt
+     - tt, 27 C, 1.80 V
+     - 0.221
+     - 0.207
+     - 0.056
+     - 0.079
+     - 0.112
+   * - ss_hot
+     - ss, 125 C, 1.60 V
+     - 0.353
+     - 0.326
+     - 0.078
+     - 0.106
+     - 0.105
+   * - ff_cold
+     - ff, -40 C, 1.95 V
      - 0.157
-     - 0.294
+     - 0.147
+     - 0.042
+     - 0.063
+     - 0.114
+   * - sf_hot
+     - sf, 125 C, 1.60 V
+     - 0.291
+     - 0.271
+     - 0.065
+     - 0.093
+     - 0.116
+   * - fs_cold
+     - fs, -40 C, 1.95 V
+     - 0.178
+     - 0.166
+     - 0.049
+     - 0.068
+     - 0.102
+   * - ss_hot_hv
+     - ss, 125 C, 1.60 V
+     - 0.353
+     - 0.326
+     - 0.078
+     - 0.106
+     - 0.105
+   * - ss_cold_hv
+     - ss, -40 C, 1.60 V
+     - 0.284
+     - 0.274
+     - 0.079
+     - 0.118
+     - 0.103
 
 ss_hot and ss_hot_hv differ only in vfloat, which does not reach this cell,
 so their figures are equal. Note that ``--corner`` with a list of corners made
-``signoff sim`` judge every window row at every listed corner, so the table
-was made without it.
+``signoff sim`` judge every window row at every listed corner, so the tables
+were made without it.
 
-In the sizing runs GS stayed below 2 mV through the falling edge of VIN and
-GR through the rising edge at every corner. Both gates reached vdd, with up to
-3 % of overshoot where SETB or RESETB rises at the end of the pulse and
-couples through the driver, and rose from 10 to 90 % in 40 to 66 ps.
+At ss_cold_hv the reset delay of 0.341 ns splits into 98 ps from VIN to VINB,
+114 ps from VINB to RESETB and 129 ps from RESETB to GR.
 
-Wiring will lengthen the pulses. A sizing run with 0.5 fF added on each of the
-14 inner nodes widened every pulse by about 10 %, which takes ff_cold past its
-maximum. Shortening the chain NMOS from 0.44 to 0.39 um brought the widths
-back within 2 % and kept the charge spread at 11 %. The chain length will
-therefore be trimmed on the extracted widths.
+Measures added to copies of the extracted runs give the following. GS stays
+below 14 mV through the falling edge of VIN and GR through the rising edge at
+every corner. Both gates reach vdd and overshoot by up to 9.5 % (1.75 V at
+ss_cold_hv and 2.07 V at fs_cold) where SETB or RESETB rises at the end of the
+pulse and couples through the driver and its wiring. GS rises from 10 to 90 %
+in 79 to 137 ps.
+
+Extracted sizing
+----------------
+
+The first layout, drawn from the schematic sizing with eleven chain stages,
+gave pulses 3.5 times longer than the schematic, and the reset delay failed
+its row at ss_cold_hv. We resized on the extracted netlist. Each trial changed
+``xschem/pulse_generator.sch`` and ``easel/cells/pulse_generator.py`` alike and
+then ran ``make all``, ``signoff run signoff/level_shifter.toml --only lvs``
+(which passed every time) and
+``signoff sim signoff/level_shifter.toml pulse -j 4 --samples 0``, all on
+2026-12-21. Delays are the worst over the corners. Widths are set / reset in
+ns, and the count is of the 14 window rows met.
+
+1. Schematic sizing with eleven stages, the starting point. Delays 0.434 ns
+   (set, ss_hot) and 0.627 ns (reset, ss_cold_hv). Widths tt 2.098 / 2.149,
+   ss_hot 3.422 / 3.468, ff_cold 1.436 / 1.486. None met.
+2. ``CHAIN = 3`` with the sizes unchanged. Delays 0.336 and 0.478 ns. Widths
+   tt 0.555 / 0.643, ss_hot 0.873 / 1.005, ff_cold 0.389 / 0.456. Nine met.
+   The reset pulse was 13 to 17 % longer than the set pulse, because the set
+   width holds one slow chain fall and the fast fall of VINB, and the reset
+   width two slow chain falls.
+3. MP0 6.72 um (8 fingers), MN0 0.42/0.15 um, every NAND NMOS 1.68 um
+   (4 fingers) and the late NAND PMOS (MPS2, MPR2) 1.68 um (2 fingers).
+   Delays 0.248 and 0.339 ns. Widths tt 0.785 / 0.777, ss_hot 1.290 / 1.258,
+   ff_cold 0.533 / 0.535. None met. The delays were mended and the widths
+   matched, but ss_cold_hv ran 1.45 to 1.50 times as long as tt, against
+   1.39 for the pulldown current.
+4. Chain PMOS 3.36 um (4 fingers), chain NMOS 0.84/0.52 um (2 fingers), late
+   NAND PMOS 3.36 um (4 fingers) and MN0 1.26/0.44 um (3 fingers). Delays
+   0.259 and 0.373 ns. Widths tt 0.605 / 0.596, ss_hot 1.014 / 0.975,
+   ff_cold 0.400 / 0.403. 13 met, the reset width at fs_cold being 0.458 ns.
+5. Every NAND NMOS 2.52 um (6 fingers), chain NMOS L 0.42 um and MN0 L
+   0.39 um, the final sizes. Delays 0.223 and 0.341 ns. Widths tt
+   0.597 / 0.593, ss_hot 0.989 / 0.954, ff_cold 0.402 / 0.411. All 14 met.
+
+We chose trials 2 to 5 from 31 sizings that ran through the same three steps
+on a copy of the repository. The others showed the following.
+
+- Doubling the driver PMOS to 6.72 um lengthened the reset delay of trial 2
+  from 0.478 to 0.521 ns, because SETB and RESETB then carry more gate and
+  more coupling to GS and GR. The drivers kept their sizes.
+- Doubling only the NAND NMOS cut that delay to 0.391 ns, and doubling only
+  MP0 cut it to 0.423 ns.
+- The chain NMOS length sets how ss_cold_hv follows tt. With the chain PMOS
+  at 3.36 um, one NMOS finger of 0.15 or 0.20 um made the ss_cold_hv width
+  1.60 or 1.49 times the tt width, and ss_hot only 1.53 to 1.59 times. Two
+  fingers of 0.40 to 0.52 um made the ss_cold_hv width 1.37 to 1.43 times the
+  tt width.
+- A wider chain PMOS (5.04 um) or late NAND PMOS (5.04 um) moved the widths
+  less than 0.5 % further from the window edges, so both stay at 3.36 um.
+
+Every window is met, but the reset width sits only 2.4 % above the fs_cold
+minimum and 1.5 % below the ss_cold_hv maximum. The ss_cold_hv width may be at
+most 1.87 times the fs_cold width (0.86 / 0.46), the pulldown current gives
+1.59, and the extracted design gives 1.77 (set) and 1.80 (reset). The chain's
+falling edges stretch by 1.5 to 1.6 from fs_cold to ss_cold_hv, close to the
+pulldown current, but each rising edge is made by a PMOS from a slowly falling
+input and stretches by 2.1 to 2.3. These rising edges (D2 rising, and RESETB
+rising after D3) take about 290 of the 593 ps of the reset width at tt. In
+none of the sizings we tried would scaling every width alike have left more
+than 3 % to the nearer of these two window edges.

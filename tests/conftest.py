@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -14,3 +18,28 @@ def layout():
     made = db.Layout()
     made.dbu = DBU
     return made
+
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+
+
+def built_bench(deck):
+    subprocess.run(["make", "-s", deck], cwd=ROOT, check=True)
+    return (ROOT / deck).read_text()
+
+
+def simulate(bench, stand_ins, folder):
+    """Run a bench deck with stand-in cells from tests/cases placed after its title line."""
+    title, rest = bench.split("\n", 1)
+    deck = folder / "bench.sp"
+    deck.write_text("\n".join([title, *[(CASES / name).read_text() for name in stand_ins], rest]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for name, value in FIGURE.findall(done.stdout):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
+    return done.returncode, figures

@@ -1,35 +1,18 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
-DECK = "build/benches/hsg_receiver.spice"
+from conftest import built_bench
+from conftest import simulate as run
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
+DECK = "build/benches/hsg_receiver.spice"
 
 
 @pytest.fixture(scope="module")
 def bench():
-    subprocess.run(["make", "-s", DECK], cwd=ROOT, check=True)
-    return (ROOT / DECK).read_text()
+    return built_bench(DECK)
 
 
 def simulate(bench, receiver, folder):
-    """Run the bench with a stand-in receiver placed after its title line."""
-    title, rest = bench.split("\n", 1)
-    deck = folder / "bench.sp"
-    deck.write_text("\n".join([title, (CASES / receiver).read_text(), rest]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for name, value in FIGURE.findall(done.stdout):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            pass
-    return done.returncode, figures
+    return run(bench, [receiver], folder)
 
 
 def test_thresholds_match_the_receiver(bench, tmp_path):

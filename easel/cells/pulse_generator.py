@@ -1,7 +1,7 @@
 from ..array import array, chain
 from .floating import stack, label_ports
 
-CHAIN = 11   # inverters after VINB: D10 feeds the set gate, D11 the reset gate
+CHAIN = 3   # inverters after VINB: D(CHAIN - 1) feeds the set gate, D(CHAIN) the reset gate
 
 
 def tables():
@@ -13,20 +13,20 @@ def tables():
         table[letters[len(table)]] = (nets, w, l, fingers)
 
     # INPUT INVERTER AND DELAY CHAIN
-    put(nmos, ("VINB", "VIN", "VSSL"), 0.84, 0.15, 2)
-    put(pmos, ("VINB", "VIN", "VDDL"), 3.36, 0.15, 4)
+    put(nmos, ("VINB", "VIN", "VSSL"), 1.26, 0.39, 3)
+    put(pmos, ("VINB", "VIN", "VDDL"), 6.72, 0.15, 8)
     previous = "VINB"
     for stage in range(1, CHAIN + 1):
-        put(nmos, (f"D{stage}", previous, "VSSL"), 0.42, 0.44, 1)
-        put(pmos, (f"D{stage}", previous, "VDDL"), 1.68, 0.15, 2)
+        put(nmos, (f"D{stage}", previous, "VSSL"), 0.84, 0.42, 2)
+        put(pmos, (f"D{stage}", previous, "VDDL"), 3.36, 0.15, 4)
         previous = f"D{stage}"
 
-    # EDGE GATES: SETB = NAND(VIN, D10), RESETB = NAND(VINB, D11)
-    for out, first, late, middle in (("SETB", "VIN", "D10", "XS"), ("RESETB", "VINB", "D11", "XR")):
-        put(nmos, (out, first, middle), 0.84, 0.15, 2)
-        put(nmos, (middle, late, "VSSL"), 0.84, 0.15, 2)
+    # EDGE GATES: SETB = NAND(VIN, D(CHAIN - 1)), RESETB = NAND(VINB, D(CHAIN))
+    for out, first, late, middle in (("SETB", "VIN", f"D{CHAIN - 1}", "XS"), ("RESETB", "VINB", f"D{CHAIN}", "XR")):
+        put(nmos, (out, first, middle), 2.52, 0.15, 6)
+        put(nmos, (middle, late, "VSSL"), 2.52, 0.15, 6)
         put(pmos, (out, first, "VDDL"), 0.84, 0.15, 1)
-        put(pmos, (out, late, "VDDL"), 0.84, 0.15, 1)
+        put(pmos, (out, late, "VDDL"), 3.36, 0.15, 4)
 
     # GATE DRIVERS
     for out, source in (("GS", "SETB"), ("GR", "RESETB")):
