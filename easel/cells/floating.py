@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .. import route
-from ..ring import STRAP, around
+from ..ring import CLEARANCE, STRAP, TAP, around
 from ..ring import tub as deep_tub
 from ..route import rect
 from ..tech import RULES, dbu
@@ -33,7 +33,9 @@ def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=F
     if upper:
         mirrored = upper.bbox().transformed(db.Trans(db.Trans.M0))
         base = rings[0].outer.top if lower else 0
-        gap = dbu(RULES["hvdifftap.20"] + RULES["hvdifftap.19"]) + dbu(0.5) + dbu(0.5) + dbu(0.41)
+        # p+ taps to n+ taps: hvdifftap.20 to the n-well, hvdifftap.19 inside it, and a clearance
+        apart = dbu(RULES["hvdifftap.20"] + RULES["hvdifftap.19"]) + dbu(CLEARANCE)
+        gap = apart + dbu(TAP) + dbu(CLEARANCE)
         place = db.Trans(0, base + gap - mirrored.bottom) * db.Trans(db.Trans.M0, 0, 0)
         top.insert(db.CellInstArray(upper.cell.cell_index(), place))
         n_ring = around(top, upper.bbox().transformed(place), "n")
