@@ -83,7 +83,7 @@ def tub(cell, contents):
     well = dbu(RULES["hvdifftap.19"])
     band = inside + outside
     tap = dbu(TAP)
-    # the tap sits in the middle of the band, at least difftap.19 from either well edge
+    # the tap sits in the middle of the band, at least hvdifftap.19 from either well edge
     if band < tap + 2 * well:
         band = tap + 2 * well
     gap = dbu(CLEARANCE) + dbu(RULES["hvdifftap.20"] + RULES["hvdifftap.19"])

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .tech import DBU, LABEL, LAYERS, PIN, RULES, dbu
+from .tech import LABEL, LAYERS, PIN, RULES, dbu
 
 
 def layer(cell, name):
@@ -21,15 +21,6 @@ def cuts(start, stop, size, space):
     first = start + (stop - start - used) // 2
     first -= first % 5
     return [first + index * pitch for index in range(count)]
-
-
-def cut_grid(cell, name, box, size, space):
-    """An array of square cuts inside box; returns their boxes."""
-    placed = []
-    for x in cuts(box.left, box.right, size, space):
-        for y in cuts(box.bottom, box.top, size, space):
-            placed.append(rect(cell, name, x, y, x + size, y + size))
-    return placed
 
 
 def via1(cell, x, y):
@@ -58,16 +49,6 @@ def pin(cell, metal, box, net):
     cell.shapes(layout.layer(*PIN[metal])).insert(box)
     centre = box.center()
     cell.shapes(layout.layer(*LABEL[metal])).insert(db.Text(net, db.Trans(centre.x, centre.y)))
-
-
-def label(cell, metal, point, net):
-    """A text label, not a pin, on a metal of the top cell."""
-    layout = cell.layout()
-    cell.shapes(layout.layer(*LABEL[metal])).insert(db.Text(net, db.Trans(point.x, point.y)))
-
-
-def um(value):
-    return value * DBU
 
 
 def tie(cell, track, strap, width):
