@@ -28,15 +28,15 @@ the extracted capacitance of its wires, both from ``make check`` of 2026-12-21.
      - 41.3
      - 10.2
    * - pmos_mirror_group
-     - pfet_g5v0d10v5 diode and three outputs (each W 4, L 1, 4 fingers), pattern DAABBCCEEEECCBBAAD, n+ ring
-     - IN OUT1 OUT2 OUT3 VDDH
-     - 194.0
-     - 43.7
+     - pfet_g5v0d10v5 diode and three outputs (each W 4, L 1, 4 fingers), n+ ring. OUT2's device takes its source from S2 (body on VDDH) and stands in an island of its own, so the pattern is DAABBEEEEBBAAD|DCCCCD. Area and wiring are from ``signoff run signoff/level_shifter.toml --only drc,lvs,pex`` of 2026-12-22.
+     - IN OUT1 OUT2 OUT3 S2 VDDH
+     - 233.1
+     - 50.9
    * - nmos_mirror_group
-     - nfet_g5v0d10v5 diode and two outputs (each W 2, L 1, 4 fingers), pattern DAABBCCCCBBAAD, in the isolated p-well of a tub with its p+ ring
-     - IN OUT1 OUT2 VSSH VDDH
-     - 293.3
-     - 75.7
+     - nfet_g5v0d10v5 diode and two outputs (each W 2, L 1, 4 fingers), in the isolated p-well of a tub with its p+ ring. OUT2's device takes its source from S2 (body on VSSH) and stands in an island of its own, so the pattern is DAABBBBAAD|DCCCCD. Area and wiring are from ``signoff run signoff/level_shifter.toml --only drc,lvs,pex`` of 2026-12-22.
+     - IN OUT1 OUT2 S2 VSSH VDDH
+     - 345.2
+     - 90.3
    * - latch_pair
      - cross-coupled inverters (each device W 2, L 0.5, 4 fingers), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
      - VX VY VDDH VSSH

@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {nmos_mirror_group} 60 -460 0 0 0.5 0.5 {}
-T {Matched NMOS mirror: MA is the diode, MB and MC copy its current 1:1.
-All three are nfet_g5v0d10v5 W=2 L=1 nf=4 (4 fingers of 0.5 um).
+T {Matched NMOS mirror: MA is the diode, MB and MC copy its current.
+MC takes its source from S2 (a switch node in the block), its body stays on VSSH.
+Each device's W, L and nf follow DEVICES in easel/cells/nmos_mirror_group.py.
 VDDH ties the deep n-well tub and has no device on it.
 The layout's shorted dummies are not drawn here: LVS drops them.} 60 -420 0 0 0.25 0.25 {}
 N 220 30 220 100 {lab=VSSH}
@@ -24,7 +25,8 @@ N 460 0 460 100 {lab=VSSH}
 N 420 -30 420 -140 {lab=OUT1}
 N 350 0 380 0 {lab=IN}
 N 420 -140 480 -140 {lab=OUT1}
-N 620 30 620 100 {lab=VSSH}
+N 620 30 620 60 {lab=S2}
+N 560 60 620 60 {lab=S2}
 N 620 0 660 0 {lab=VSSH}
 N 660 0 660 100 {lab=VSSH}
 N 620 -30 620 -140 {lab=OUT2}
@@ -33,15 +35,15 @@ N 620 -140 680 -140 {lab=OUT2}
 N 220 100 260 100 {lab=VSSH}
 N 260 100 420 100 {lab=VSSH}
 N 420 100 460 100 {lab=VSSH}
-N 460 100 620 100 {lab=VSSH}
-N 620 100 660 100 {lab=VSSH}
+N 460 100 660 100 {lab=VSSH}
 N 660 100 780 100 {lab=VSSH}
 N 700 -220 780 -220 {lab=VDDH}
 C {ipin.sym} 100 -140 0 0 {name=p1 lab=IN sim_pinnumber=1}
 C {iopin.sym} 480 -140 0 0 {name=p2 lab=OUT1 sim_pinnumber=2}
 C {iopin.sym} 680 -140 0 0 {name=p3 lab=OUT2 sim_pinnumber=3}
-C {iopin.sym} 780 100 0 0 {name=p4 lab=VSSH sim_pinnumber=4}
-C {iopin.sym} 780 -220 0 0 {name=p5 lab=VDDH sim_pinnumber=5}
+C {iopin.sym} 560 60 0 1 {name=p4 lab=S2 sim_pinnumber=4}
+C {iopin.sym} 780 100 0 0 {name=p5 lab=VSSH sim_pinnumber=5}
+C {iopin.sym} 780 -220 0 0 {name=p6 lab=VDDH sim_pinnumber=6}
 C {lab_pin.sym} 350 0 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 550 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 700 -220 0 0 {name=l3 sig_type=std_logic lab=VDDH}

@@ -1,11 +1,21 @@
 from ..mirror import mirror
 from .floating import floating, label_ports
 
+# drain: W, L, fingers
+DEVICES = {
+    "IN": (2, 1, 4),       # MA, the diode
+    "OUT1": (2, 1, 4),     # MB
+    "OUT2": (2, 1, 4),     # MC, sourced from S2
+}
 OUTPUTS = ["OUT1", "OUT2"]
+SOURCES = {"OUT2": "S2"}
 
 
 def build(layout, top):
-    row = mirror(layout, f"{top.name}_row", "nfet_g5v0d10v5", w=2, l=1, fingers=4,
-                 diode="IN", outputs=OUTPUTS, rail="VSSH")
+    row = mirror(layout, f"{top.name}_row", "nfet_g5v0d10v5",
+                 w={net: w for net, (w, _l, _n) in DEVICES.items()},
+                 l={net: l for net, (_w, l, _n) in DEVICES.items()},
+                 fingers={net: fingers for net, (_w, _l, fingers) in DEVICES.items()},
+                 diode="IN", outputs=OUTPUTS, rail="VSSH", sources=SOURCES)
     pins = floating(top, lower=row)
-    label_ports(top, pins, ["IN", *OUTPUTS, "VSSH", "VDDH"])
+    label_ports(top, pins, ["IN", *OUTPUTS, *SOURCES.values(), "VSSH", "VDDH"])

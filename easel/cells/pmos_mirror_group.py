@@ -5,16 +5,27 @@ from ..mirror import mirror
 from ..ring import STRAP, around
 from ..tech import dbu
 
+# drain: W, L, fingers
+DEVICES = {
+    "IN": (4, 1, 4),       # MA, the diode
+    "OUT1": (4, 1, 4),     # MB
+    "OUT2": (4, 1, 4),     # MC, sourced from S2
+    "OUT3": (4, 1, 4),     # ME
+}
 OUTPUTS = ["OUT1", "OUT2", "OUT3"]
+SOURCES = {"OUT2": "S2"}
 
 
 def build(layout, top):
-    row = mirror(layout, f"{top.name}_row", "pfet_g5v0d10v5", w=4, l=1, fingers=4,
-                 diode="IN", outputs=OUTPUTS, rail="VDDH")
+    row = mirror(layout, f"{top.name}_row", "pfet_g5v0d10v5",
+                 w={net: w for net, (w, _l, _n) in DEVICES.items()},
+                 l={net: l for net, (_w, l, _n) in DEVICES.items()},
+                 fingers={net: fingers for net, (_w, _l, fingers) in DEVICES.items()},
+                 diode="IN", outputs=OUTPUTS, rail="VDDH", sources=SOURCES)
     top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans()))
     guard = around(top, row.bbox(), "n")
     route.tie(top, row.tracks["VDDH"], guard.metal, dbu(STRAP))
-    for net in ["IN", *OUTPUTS]:
+    for net in ["IN", *OUTPUTS, *SOURCES.values()]:
         route.pin(top, "met2", row.tracks[net], net)
     side = guard.metal
     route.pin(top, "met1", db.Box(side.left, side.bottom, side.right, side.bottom + dbu(STRAP)), "VDDH")
