@@ -6,20 +6,26 @@ CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair \
 	nmos_mirror_group mux_pair output_buffer hsg_receiver \
 	pulldown_pair pulse_generator
 
-BENCHES = hsg_receiver pulse_generator
+# Blocks have a schematic and no layout yet.
+BLOCKS = mux_level_shifter
+
+BENCHES = hsg_receiver pulse_generator transfer flip
 
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 # The kit's symbols carry an lvs_format (L, W, nf and m only). undo_type memory keeps parallel
 # runs from failing now and then, and an empty bespice_listen_port stops each run opening port 2022.
+# The blocks place our own cell symbols, which xschem finds through the library path.
+XSCHEM_TCL = set spiceprefix 1; set undo_type memory; set bespice_listen_port {}; \
+	append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
-	--tcl 'set top_subckt 1; set lvs_netlist 1; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}'
+	--tcl 'set top_subckt 1; set lvs_netlist 1; $(XSCHEM_TCL)'
 
 # A bench is a top-level deck, so neither top_subckt nor the LVS format applies.
 BENCH_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
-	--tcl 'set top_subckt 0; set lvs_netlist 0; set spiceprefix 1; set undo_type memory; set bespice_listen_port {}'
+	--tcl 'set top_subckt 0; set lvs_netlist 0; $(XSCHEM_TCL)'
 
-NETLISTS = $(CELLS:%=build/xschem/%.spice)
+NETLISTS = $(CELLS:%=build/xschem/%.spice) $(BLOCKS:%=build/xschem/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 EASEL_SOURCES = $(wildcard easel/*.py easel/cells/*.py)
@@ -31,12 +37,15 @@ all: $(NETLISTS) $(LAYOUTS) $(BENCH_DECKS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, so it is made first.
 # The netlist is written beside the target and kept only if it holds the cell's .subckt.
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p "$$HOME/.xschem" $(@D)
 	$(XSCHEM) $(XSCHEM_FLAGS) -o $(@D) -N $(@F).tmp $<
-	@grep -q '^\.subckt $* ' $@.tmp || { echo "$@: no .subckt $* in the netlist" >&2; rm -f $@.tmp; exit 1; }
+	@grep -q '^\.subckt $(basename $(@F)) ' $@.tmp || { echo "$@: no .subckt $(basename $(@F)) in the netlist" >&2; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
+
+# A block's netlist holds the subcircuits of the cells it places.
+$(BLOCKS:%=build/xschem/%.spice): $(CELLS:%=xschem/%.sch)
 
 # xschem/tb_NAME.sch becomes build/benches/NAME.spice, kept only if it is a deck that ends in .end
 # and defines no subcircuit of its own.

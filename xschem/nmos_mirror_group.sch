@@ -48,8 +48,8 @@ C {lab_pin.sym} 350 0 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 550 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 700 -220 0 0 {name=l3 sig_type=std_logic lab=VDDH}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MA
-L=1
-W=2
+L=0.5
+W=1.68
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -62,9 +62,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=MB
-L=1
-W=2
-nf=4
+L=0.5
+W=6.72
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -76,9 +76,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=MC
-L=1
-W=2
-nf=4
+L=0.5
+W=6.72
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -54,7 +54,7 @@ C {lab_pin.sym} 350 0 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 550 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 750 0 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 0 0 0 {name=MA
-L=1
+L=0.5
 W=4
 nf=4
 mult=1
@@ -68,7 +68,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MB
-L=1
+L=0.5
 W=4
 nf=4
 mult=1
@@ -82,7 +82,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MC
-L=1
+L=0.5
 W=4
 nf=4
 mult=1
@@ -96,9 +96,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=ME
-L=1
-W=4
-nf=4
+L=0.5
+W=8
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -3,9 +3,9 @@ from .floating import floating, label_ports
 
 # drain: W, L, fingers
 DEVICES = {
-    "IN": (2, 1, 4),       # MA, the diode
-    "OUT1": (2, 1, 4),     # MB
-    "OUT2": (2, 1, 4),     # MC, sourced from S2
+    "IN": (1.68, 0.5, 4),      # MA, the diode
+    "OUT1": (6.72, 0.5, 16),   # MB
+    "OUT2": (6.72, 0.5, 16),   # MC, sourced from S2
 }
 OUTPUTS = ["OUT1", "OUT2"]
 SOURCES = {"OUT2": "S2"}

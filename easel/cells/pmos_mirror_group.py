@@ -7,10 +7,10 @@ from ..tech import dbu
 
 # drain: W, L, fingers
 DEVICES = {
-    "IN": (4, 1, 4),       # MA, the diode
-    "OUT1": (4, 1, 4),     # MB
-    "OUT2": (4, 1, 4),     # MC, sourced from S2
-    "OUT3": (4, 1, 4),     # ME
+    "IN": (4, 0.5, 4),     # MA, the diode
+    "OUT1": (4, 0.5, 4),   # MB
+    "OUT2": (4, 0.5, 4),   # MC, sourced from S2
+    "OUT3": (8, 0.5, 8),   # ME
 }
 OUTPUTS = ["OUT1", "OUT2", "OUT3"]
 SOURCES = {"OUT2": "S2"}
