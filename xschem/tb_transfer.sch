@@ -83,32 +83,41 @@ if missing gt 0
   quit 1
 end
 
+* Each check starts failed, so that a let that cannot be evaluated leaves it failed.
 * STATES BEFORE EACH EDGE
+let stale = 4
 meas tran output_a find output at=4.9n
 meas tran output_b find output at=44.9n
 meas tran output_c find output at=64.9n
 meas tran output_d find output at=69.9n
-let wrong = (output_a gt half) + (output_b lt half) + (output_c gt half) + (output_d lt half)
-if wrong gt 0
-  echo transfer bench: VOUT was in the wrong state before $&wrong edges
+let stale = (output_a gt half) + (output_b lt half) + (output_c gt half) + (output_d lt half)
+if stale gt 0
+  echo transfer bench: VOUT was in the wrong state before $&stale edges
   quit 1
 end
 
 * Each history needs the select where the timeline puts it: low at A, high at B, C and D.
+let misplaced = 4
 meas tran select_a find select at=5n
 meas tran select_b find select at=45n
 meas tran select_c find select at=65n
 meas tran select_d find select at=70n
-let wrong = (select_a gt half) + (select_b lt half) + (select_c lt half) + (select_d lt half)
-if wrong gt 0
-  echo transfer bench: SEL was not where the edge history needs it at $&wrong edges
+let misplaced = (select_a gt half) + (select_b lt half) + (select_c lt half) + (select_d lt half)
+if misplaced gt 0
+  echo transfer bench: SEL was not where the edge history needs it at $&misplaced edges
   quit 1
 end
 
 * ENERGY OVER A AND B
 * ngspice counts a source's current into its + node, so the power a source delivers is minus V times I.
+* A measure that cannot run leaves the start value of -1 J, which no run can deliver.
+let delivered = -1
 let power = -(v(vddl,vssl)*i(vsupply) + v(vddh,vssh)*i(vfloat) + v(vssh)*i(vswitch))
 meas tran delivered integ power from=4n to=64n
+if delivered lt -0.5
+  echo transfer bench: the energy could not be measured
+  quit 1
+end
 
 let delay_rise_isolated_ns = 1e9*(out_a - in_a)
 let delay_rise_window_ns = 1e9*(out_c - in_c)

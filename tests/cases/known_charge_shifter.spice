@@ -1,0 +1,26 @@
+* Ideal shifter as in ideal_shifter.spice that, for 1 ns after each VIN edge, draws 0.5 mA from VDDH to VSSL,
+* 0.5 mA from VDDH to VSSH and 0.2 mA from VDDL to VSSL.
+.subckt mux_level_shifter VIN VDDL VSSL VDDH VSSH HSG VOUT
+Tearly VIN VSSL EARLY VSSL Z0=50 TD=0.4n
+Rearly EARLY VSSL 50
+Tlate VIN VSSL LATE VSSL Z0=50 TD=0.7n
+Rlate LATE VSSL 50
+Thold HSG VSSH HELD VSSH Z0=50 TD=25n
+Rhold HELD VSSH 50
+Bselect SEL VSSH V = V(VDDH,VSSH) * either(V(HSG,VSSH), V(HELD,VSSH), V(VDDH,VSSH))
+By VY VSSH V = V(VDDH,VSSH) * both(V(EARLY,VSSL), V(LATE,VSSL), V(VDDL,VSSL))
+Bx VX VSSH V = V(VDDH,VSSH) - V(VY,VSSH)
+Bout VOUT VSSH V = V(VY,VSSH)
+
+* SUPPLY CURRENTS
+Tmark VIN VSSL MARK VSSL Z0=50 TD=1n
+Rmark MARK VSSL 50
+Bacross VDDH VSSL I = 0.5m * changing(V(VIN,VSSL), V(MARK,VSSL), V(VDDL,VSSL))
+Bfloating VDDH VSSH I = 0.5m * changing(V(VIN,VSSL), V(MARK,VSSL), V(VDDL,VSSL))
+Blow VDDL VSSL I = 0.2m * changing(V(VIN,VSSL), V(MARK,VSSL), V(VDDL,VSSL))
+
+.func high(x, supply) = 0.5 * (1 + tanh(200 * (x - supply / 2)))
+.func both(x, y, supply) = high(x, supply) * high(y, supply)
+.func either(x, y, supply) = 1 - (1 - high(x, supply)) * (1 - high(y, supply))
+.func changing(x, y, supply) = high(x, supply) + high(y, supply) - 2 * both(x, y, supply)
+.ends

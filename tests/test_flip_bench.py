@@ -1,0 +1,40 @@
+import pytest
+
+from conftest import built_bench
+from conftest import simulate as run
+
+DECK = "build/benches/flip.spice"
+FIGURES = ("delay_set_ns", "delay_reset_ns")
+CELLS = [
+    "empty_pulldown_pair.spice",
+    "empty_pmos_mirror_group.spice",
+    "empty_nmos_mirror_group.spice",
+    "empty_mux_pair.spice",
+    "empty_hsg_receiver.spice",
+    "ideal_output_buffer.spice",
+]
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return built_bench(DECK)
+
+
+def simulate(bench, latch, folder):
+    return run(bench, [*CELLS, latch], folder)
+
+
+def test_delays_match_the_latch(bench, tmp_path):
+    status, figures = simulate(bench, "scripted_latch_pair.spice", tmp_path)
+    assert status == 0
+    # GS and GR cross vdd/2 at 5.0 ns and 45.0 ns, VY crosses the middle at 5.65 ns and 45.45 ns.
+    assert figures["delay_set_ns"] == pytest.approx(0.65, abs=0.003)
+    assert figures["delay_reset_ns"] == pytest.approx(0.45, abs=0.003)
+
+
+@pytest.mark.parametrize("latch", ["stuck_latch_pair.spice", "reversed_latch_pair.spice"])
+def test_latch_that_does_not_flip_right_fails(bench, tmp_path, latch):
+    status, figures = simulate(bench, latch, tmp_path)
+    assert status != 0
+    for name in FIGURES:
+        assert name not in figures
