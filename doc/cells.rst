@@ -6,7 +6,9 @@ and has an xschem schematic in ``xschem/``. Each passes DRC in KLayout and
 Magic, LVS with netgen and extraction in ``signoff run
 signoff/level_shifter.toml``. W is the total width of a device in um and L
 its length. The area is that of the layout's bounding box and the wiring is
-the extracted capacitance of its wires, both from ``make check`` of 2026-12-21.
+the extracted capacitance of its wires, both from ``signoff run
+signoff/level_shifter.toml`` of 2026-12-22. The sizes of the two mirror groups
+and the latch pair were set for the MUX shifter (``doc/mux_level_shifter.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -28,20 +30,20 @@ the extracted capacitance of its wires, both from ``make check`` of 2026-12-21.
      - 41.3
      - 10.2
    * - pmos_mirror_group
-     - pfet_g5v0d10v5 diode and three outputs (each W 4, L 1, 4 fingers), n+ ring. OUT2's device takes its source from S2 (body on VDDH) and stands in an island of its own, so the pattern is DAABBEEEEBBAAD|DCCCCD. Area and wiring are from ``signoff run signoff/level_shifter.toml --only drc,lvs,pex`` of 2026-12-22.
+     - pfet_g5v0d10v5 diode (W 4, L 0.5, 4 fingers), OUT1 and OUT2 (each W 4, 4 fingers) and OUT3 (W 8, 8 fingers), all L 0.5, n+ ring. OUT2's device takes its source from S2 (body on VDDH) and stands in an island of its own, so the pattern is DAABBEEEEEEEEBBAAD|DCCCCD
      - IN OUT1 OUT2 OUT3 S2 VDDH
-     - 233.1
-     - 50.9
+     - 183.8
+     - 45.7
    * - nmos_mirror_group
-     - nfet_g5v0d10v5 diode and two outputs (each W 2, L 1, 4 fingers), in the isolated p-well of a tub with its p+ ring. OUT2's device takes its source from S2 (body on VSSH) and stands in an island of its own, so the pattern is DAABBBBAAD|DCCCCD. Area and wiring are from ``signoff run signoff/level_shifter.toml --only drc,lvs,pex`` of 2026-12-22.
+     - nfet_g5v0d10v5 diode (W 1.68, 4 fingers) and two outputs (each W 6.72, 16 fingers), all L 0.5, in the isolated p-well of a tub with its p+ ring. OUT2's device takes its source from S2 (body on VSSH) and stands in an island of its own, so the pattern is DAA(B x 16)AAD|D(C x 16)D
      - IN OUT1 OUT2 S2 VSSH VDDH
-     - 345.2
-     - 90.3
+     - 481.5
+     - 142.3
    * - latch_pair
-     - cross-coupled inverters (each device W 2, L 0.5, 4 fingers), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
+     - cross-coupled inverters (each device W 1.68, 4 fingers, PMOS L 0.5 and NMOS L 2), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
      - VX VY VDDH VSSH
-     - 269.9
-     - 62.9
+     - 506.1
+     - 111.7
    * - mux_pair
      - two transmission-gate 2:1 MUXes and the switches PM5, PM10, NM5 and NM10, in a tub
      - VX VY SEL SELB VA VB P5 N5 P10 N10 VDDH VSSH

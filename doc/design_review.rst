@@ -9,11 +9,10 @@ covers it. Findings made by more than one reading are merged, and the severity
 is as the readings judged it. The figures in the first table come from quick
 device-level ngspice runs, with no layout and no extraction.
 
-The library primitives and the cells of the floating domain (the guard-ring
-cells, both mirror groups, the latch pair, the MUX pair, the output buffer and
-the HSG receiver) exist so far.
-A row whose covering bench, row or run does not exist yet says so, and names
-what will cover it.
+The library primitives, every cell and the block's schematic
+(``xschem/mux_level_shifter.sch``) with its transfer bench exist so far. The
+block has no layout and no cmti bench yet. A row whose covering bench, row or
+run does not exist yet says so, and names what will cover it.
 
 Findings
 --------
@@ -137,7 +136,12 @@ Findings
      - Energy is the integral of minus V times I, checked once against the
        hand figure. The pulse is as short as the slow corners allow, and a
        miss is printed with its best figure.
-     - Not built yet: the energy stretch row and the hand-check test.
+     - The energy stretch row, run on the schematic by ``signoff run``
+       (missed at every corner, 6.5 to 20.7 pJ, see
+       ``doc/mux_level_shifter.rst``), and
+       ``tests/test_transfer_bench.py::test_energy_matches_the_drawn_charge``,
+       which holds the bench's figure to the hand formula within 3 % at VSSH
+       0 and 5.
    * - DR-10
      - The CI time budget rested on a guess
      - Model loading takes 6 to 7 s per ngspice run and the extracted block
@@ -148,7 +152,9 @@ Findings
      - The budget counts runs and steps. The PTAC rows run in CI only when the
        measured time leaves room, and the first whole-block issue measures
        one extracted run and every CI step.
-     - Not built yet: the CI time table in ``doc/``.
+     - The CI time table in ``doc/ci_time.rst``, with the run count taken
+       from the configuration. One extracted run is not timed yet, because
+       the block has no layout.
    * - DR-11
      - Dummies next to a drain are not shorted
      - In the pattern "DABBAD" the diffusion next to each dummy is the drain
@@ -237,3 +243,79 @@ the rule that the part will follow when it is built.
        exists, and its extracted delay from threshold to settled selects is
        0.72 to 1.31 ns over the corners (``doc/hsg_receiver.rst``), so the
        select does arrive late on a 1 V/ns gate rise.
+
+Review of the block step
+------------------------
+
+Before the block was joined, one more reading was given the requirements, the
+plan and the cells as built, and hunted all three kinds of failure across the
+block step with schematic-level ngspice decks of its own. Its five findings
+and the fixes that the plan now carries are below. The sizing runs of the
+fixes are in ``doc/mux_level_shifter.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 32 8 22 16
+
+   * - id
+     - title
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-13
+     - At VSSH = 0 the PMOS diode starves the pulldown
+     - The W 4, L 1 diode needs 3.7 V of Vsg at tt, so with VSSH at 0 the
+       pulldown drain sits at 1.28 V and the current falls from 0.56 to
+       0.39 mA (0.34 to 0.22 mA at ss, 125 C). With the reset pulldown held
+       on for 20 ns the latch did not flip at five corners.
+     - serious
+     - The diode is W 4, L 0.5. At vfloat 4.5 V and VSSH 0 its drain sits at
+       1.52 V or more at every corner, about three times the pulldown's Vdsat.
+     - The flip bench with ``width=20`` at all seven corners and both VSSH
+       values (every case flips), and the ``delay_rise/schematic`` and
+       ``delay_fall/schematic`` items at VSSH 0 and 5 (met, 0.889 ns worst).
+       After extraction: delay_rise and delay_fall, still pending.
+   * - DR-14
+     - An unboosted edge needs more charge than the pulse windows allow
+     - With the old latch (W 2, L 0.5) the unboosted reset did not flip at
+       VSSH 5 at six of seven corners with the extracted widths.
+     - serious
+     - The latch NMOS are L 2, the feed to the NMOS diode is 2:1 and the NMOS
+       copies 4:1, sized against every reset edge and a set edge inside the
+       release window. The windows were derived again from the flip charge
+       of the new sizes (least charge 0.156 pC).
+     - Edges B, C and D of the transfer bench (all unboosted) in the
+       schematic items, and the flip bench's width sweep, which sets the
+       window derivation in ``signoff/level_shifter.toml``.
+   * - DR-15
+     - The mirror groups cannot hold the extra devices behind rail-side
+       switches
+     - PM4, PM9, NM4 and NM9 need their sources on P5, P10, N5 and N10, and
+       the mirror generator gave every output the rail.
+     - serious
+     - ``easel/mirror.py`` takes a source net per output and draws that
+       output in an island of its own with its own dummies. Both mirror cells
+       have the port S2 and stay signed off alone.
+     - ``tests/test_mirror.py`` (the own source on its own net, its dummies,
+       the refusals), the LVS of both mirror cells in ``signoff run``. The
+       block's LVS needs its layout.
+   * - DR-16
+     - The idle history cannot be reached by waiting
+     - The diode's Vsg was still 0.65 V 1.28 us after a pulse against 0.61 V
+       at DC, so a bench that waits slews on a diode that is partly on.
+     - serious
+     - Every idle case starts from an operating point in the state under
+       test, and the bench fails a run whose Vsg at the slew is more than
+       20 mV off. The transfer bench already starts from an operating point
+       (``.ic`` on VX and VY, no uic).
+     - Not built yet: the cmti bench's Vsg check and its test.
+   * - DR-17
+     - The CI budget assumed one thread
+     - ngspice runs two threads unless told, and nothing set it.
+     - minor
+     - ``set num_threads=1`` through the [spice] init of
+       ``signoff/level_shifter.toml``. The run count is taken from the
+       configuration.
+     - ``signoff/level_shifter.toml`` and the CI time table in
+       ``doc/ci_time.rst``. The extracted cmti run is not timed yet.

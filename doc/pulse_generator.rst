@@ -255,12 +255,15 @@ current and w the width. The latch needs a least charge to flip, and the
 energy per transition grows with Q, so each window is a charge window divided
 by the pulldown current of its corner.
 
-- The least charge comes from the delay budget. The mirror and latch flip,
-  including a drain still above VDDH after a slew, gets 0.9 ns at the slow
-  corner. We ask the pulse to last that long, which errs on the long side
-  because the latch only has to pass its trip point before the pulse ends.
-  At ss_hot the pulldown carries 0.297 mA, so Q_min = 0.267 pC at every
-  corner.
+- The least charge comes from the shifter's own flip bench
+  (``doc/mux_level_shifter.rst``). At each corner the shortest ideal gate
+  pulse that flips the latch on an unboosted edge with VSSH at 0, times the
+  pulldown current, is that corner's flip charge. The largest is 0.104 pC
+  (fs_cold, 0.18 ns), and Q_min is 1.5 times that, 0.156 pC, at every
+  corner. The first windows took Q_min = 0.267 pC from the 0.9 ns flip budget
+  at ss_hot, which a review of the block step showed too small for the old
+  latch. The latch and mirrors were then resized, and the windows derived
+  again.
 - The most charge comes from the energy budget. The energy per transition is
   about (VDDH above ground + vfloat) Q, which is (5 V + 2 vfloat) Q with VSSH
   at 5 V. Spending the whole 5 pJ of the energy row on the pulse gives
@@ -286,43 +289,43 @@ current at Vds = 2.5 V (0.247 mA). We used the 5 V figure at every corner.
      - 0.505
      - 5.0
      - 0.333
-     - 0.53
+     - 0.31
      - 0.66
    * - ss_hot
      - 0.297
      - 4.5
      - 0.357
-     - 0.90
+     - 0.53
      - 1.20
    * - ff_cold
      - 0.727
      - 5.5
      - 0.3125
-     - 0.37
+     - 0.22
      - 0.43
    * - sf_hot
      - 0.400
      - 4.5
      - 0.357
-     - 0.67
+     - 0.39
      - 0.89
    * - fs_cold
      - 0.576
      - 5.5
      - 0.3125
-     - 0.46
+     - 0.27
      - 0.54
    * - ss_hot_hv
      - 0.297
      - 5.5
      - 0.3125
-     - 0.90
+     - 0.53
      - 1.05
    * - ss_cold_hv
      - 0.362
      - 5.5
      - 0.3125
-     - 0.74
+     - 0.43
      - 0.86
 
 Each corner has one row for the set width and one for the reset width, named
@@ -330,18 +333,16 @@ Each corner has one row for the set width and one for the reset width, named
 naming that corner alone. They are stretch rows until the benches of the
 whole shifter fix the width.
 
-At the 5.5 V corners the window is only 17 % wide, and the charge spreads by
-15 % over the corners. The pair that binds is fs_cold, whose width must reach
-0.46 ns, and ss_cold_hv, whose width must stay below 0.86 ns. fs_cold holds
-the least charge, 2.5 % above its minimum, and its reset width of 0.471 ns is
-2.4 % above the window. At ss_cold_hv the reset width of 0.847 ns is 1.5 %
-below the window's maximum. The tt widths of 0.593 and 0.597 ns are just below
-the plan's first cut (0.6 to 1 ns), because the window at tt ends at 0.66 ns.
+With the new least charge every window runs from about half of its maximum
+to the maximum, and every extracted width lies inside its window. The tightest edge is the maximum at
+ss_cold_hv, where the reset width of 0.847 ns is 1.5 % below 0.86 ns. The
+tt widths of 0.593 and 0.597 ns are just below the plan's first cut (0.6 to
+1 ns), because the window at tt ends at 0.66 ns.
 
 The pulse alone costs 4.1 to 4.9 pJ at these widths (the charge times
 5 V + 2 vfloat), highest at ss_cold_hv, so the 5 pJ energy row leaves 0.1 to
 0.9 pJ for the latch, the mirrors and the low side. Even at Q_min the pulse
-would cost 3.7 to 4.3 pJ. The low side takes 0.36 to 0.54 pJ per transition
+would cost 2.2 to 2.5 pJ. The low side takes 0.36 to 0.54 pJ per transition
 from VDDL on the extracted netlist, so at ss_cold_hv, ss_hot_hv and ff_cold
 the pulse and the low side together already pass 5 pJ. That figure is the
 bench's VDDL source current integrated over each edge and averaged over the

@@ -4,7 +4,7 @@ EASEL is a Python library that draws SKY130 analog layout with `klayout.db`. It 
 
 Release 1 proves the library on a dynamic MUX-driven pulse-triggered level shifter, which moves an edge from a 1.8 V low-side domain into a 5 V floating domain. A plain PTAC shifter is drawn from the same cells for comparison. Release 2 adds a low-noise, fully differential folded-cascode OTA.
 
-Schematics and testbenches are drawn in xschem and netlisted by xschem. The layout generator never writes a netlist, so LVS compares two independent views.
+Schematics and testbenches are drawn in xschem and netlisted by xschem. The layout generator never writes a netlist, so LVS compares two independent views. The block schematic places the cells' own symbols (xschem/*.sym), and its netlist holds their subcircuits. Until the block is laid out, `signoff run` holds it to its rows on the schematic.
 
 ## Building and checking
 
@@ -12,7 +12,7 @@ We use three make targets from the top of the repository:
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source: xschem netlists into build/xschem/, layouts into build/gds/ |
+| `make` | builds every view from source: xschem netlists into build/xschem/, layouts into build/gds/, bench decks into build/benches/ |
 | `make test` | runs the unit tests with pytest |
 | `make check-guard-rings` | runs our own guard-ring check (`python -m easel.check`) on every built layout |
 | `make check` | runs `make`, `make test`, `make check-guard-rings` and `signoff run signoff/level_shifter.toml` whole, and fails when any of them fails |
@@ -59,10 +59,10 @@ xschem stops without writing a netlist when `$HOME/.xschem` is missing, so that 
 |---|---|
 | easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs, routing and the guard-ring check |
 | easel/cells/ | the cell generators, which write build/gds/CELL.gds |
-| xschem/ | schematics of every cell and the testbenches |
+| xschem/ | schematics and symbols of every cell, the block schematic mux_level_shifter.sch, and the testbenches |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design notes: the cells, the HSG receiver, the pulse generator and the design-review table |
+| doc/ | design notes: the cells, the HSG receiver, the pulse generator, the MUX shifter's datasheet, the CI time table and the design-review table |
 | build/ | everything that is generated (not committed) |
 
 GDS, extraction, waveform and log files are never committed. They are rebuilt from source by `make`.
