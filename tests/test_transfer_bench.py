@@ -61,27 +61,16 @@ def test_delay_near_the_limit_reads_true(bench, tmp_path, shifter, delay):
         assert (figures[name] > LIMIT_NS) == (delay > LIMIT_NS)
 
 
-@pytest.mark.parametrize("shifter", ["stuck_shifter.spice", "inverted_shifter.spice"])
-def test_shifter_that_does_not_follow_fails(bench, tmp_path, shifter):
+# Never switches, switches the wrong way, has no SEL vector, writes no data, releases the select early
+@pytest.mark.parametrize("shifter", [
+    "stuck_shifter.spice",
+    "inverted_shifter.spice",
+    "selectless_shifter.spice",
+    "shorted_shifter.spice",
+    "early_release_shifter.spice",
+])
+def test_bad_shifter_fails_with_no_figure(bench, tmp_path, shifter):
     status, figures = simulate(bench, shifter, tmp_path)
-    assert status != 0
-    assert_no_figures(figures)
-
-
-def test_missing_select_fails(bench, tmp_path):
-    status, figures = simulate(bench, "selectless_shifter.spice", tmp_path)
-    assert status != 0
-    assert_no_figures(figures)
-
-
-def test_run_without_data_fails(bench, tmp_path):
-    status, figures = simulate(bench, "shorted_shifter.spice", tmp_path)
-    assert status != 0
-    assert_no_figures(figures)
-
-
-def test_select_released_early_fails(bench, tmp_path):
-    status, figures = simulate(bench, "early_release_shifter.spice", tmp_path)
     assert status != 0
     assert_no_figures(figures)
 
