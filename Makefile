@@ -37,15 +37,15 @@ all: $(NETLISTS) $(LAYOUTS) $(BENCH_DECKS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, so it is made first.
 # The netlist is written beside the target and kept only if it holds the cell's .subckt.
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+build/xschem/%.spice: xschem/%.sch
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p "$$HOME/.xschem" $(@D)
 	$(XSCHEM) $(XSCHEM_FLAGS) -o $(@D) -N $(@F).tmp $<
 	@grep -q '^\.subckt $(basename $(@F)) ' $@.tmp || { echo "$@: no .subckt $(basename $(@F)) in the netlist" >&2; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
-# A block's netlist holds the subcircuits of the cells it places.
-$(BLOCKS:%=build/xschem/%.spice): $(CELLS:%=xschem/%.sch)
+# A block's netlist holds the subcircuits of the cells it places, through their symbols.
+$(BLOCKS:%=build/xschem/%.spice): $(CELLS:%=xschem/%.sch) $(wildcard xschem/*.sym)
 
 # xschem/tb_NAME.sch becomes build/benches/NAME.spice, kept only if it is a deck that ends in .end
 # and defines no subcircuit of its own.

@@ -242,8 +242,9 @@ trapezoidal steps stalled at the input breakpoints after the long idle
 stretches at ss_hot and ss_cold_hv.
 
 ``xschem/tb_flip.sch`` (deck ``build/benches/flip.spice``) is a sizing bench
-with no rows. It wires the same cells as the block, less the pulse generator,
-and drives GS at 5 ns and GR at 45 ns with ideal pulses of ``width`` ns. HSG
+with no rows. It wires the same cells as the block, less the pulse generator
+(a test holds its instance lines to the block netlist's), and drives GS at
+5 ns and GR at 45 ns with ideal pulses of ``width`` ns. HSG
 sits at VDDH, so the set starts from S0 with the reset pair enabled and the
 reset from S1 with the set pair enabled, and neither is boosted. It prints
 ``delay_set_ns`` and ``delay_reset_ns`` from the gate edge to VOUT. The
@@ -403,7 +404,7 @@ Pulse width and flip
 With the pulldown held on for 20 ns (``signoff sim signoff/level_shifter.toml
 flip --schematic -j 8 --samples 0 --at vssh=0,5 --at width=20``, 2026-12-22)
 the latch flips at every corner and both VSSH values. The slowest are
-0.773 ns (set) and 0.634 ns (reset) at ss_hot with VSSH at 0.
+0.676 ns (set) and 0.490 ns (reset) at ss_hot with VSSH at 0.
 
 The shortest ideal gate pulse that flips the latch on both unboosted edges
 came from the same bench with ``--at width=0.1,0.12,...,0.4`` (16 widths,

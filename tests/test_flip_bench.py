@@ -38,3 +38,15 @@ def test_latch_that_does_not_flip_right_fails(bench, tmp_path, latch):
     assert status != 0
     for name in FIGURES:
         assert name not in figures
+
+
+def test_wiring_matches_the_block():
+    block = built_bench("build/xschem/mux_level_shifter.spice")
+    body = block.split(".subckt mux_level_shifter ", 1)[1].split(".ends", 1)[0]
+    placed = {line.split()[0].lower(): line.split() for line in body.splitlines() if line.startswith("x")}
+    flip = {line.split()[0].lower(): line.split() for line in built_bench(DECK).splitlines() if line.startswith("x")}
+
+    # The bench drives the pulldown gates itself and holds HSG at VDDH.
+    del placed["xpulse"]
+    expected = {name: ["VDDH" if net == "HSG" else net for net in nets] for name, nets in placed.items()}
+    assert flip == expected

@@ -51,8 +51,8 @@ xset_nmos NS VX VX N5 VSSH VDDH nmos_mirror_group
 xreset_nmos NR VY VY N10 VSSH VDDH nmos_mirror_group
 xlatch VX VY VDDH VSSH latch_pair
 xbuffer VX VY VOUT VDDH VSSH output_buffer
-xmux VX VY VDDH VSSH VA VB P5 N5 P10 N10 VDDH VSSH mux_pair
-xreceiver VDDH VDDH VSSH VDDH VSSH hsg_receiver
+xmux VX VY SEL SELB VA VB P5 N5 P10 N10 VDDH VSSH mux_pair
+xreceiver VDDH SEL SELB VDDH VSSH hsg_receiver
 .ic v(vx)=\{vssh+vfloat\} v(vy)=\{vssh\}
 .options method=gear"}
 C {code_shown.sym} 60 560 0 0 {name=measure only_toplevel=false value=".control
