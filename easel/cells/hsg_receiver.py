@@ -1,5 +1,5 @@
 from ..array import array, chain
-from .floating import floating, label_ports
+from ..stack import floating, label_ports
 
 # letter: (drain, gate, source), total W, L, fingers
 NMOS = {
@@ -29,8 +29,11 @@ def row(layout, name, kind, table, rail):
     return array(layout, name, kind, widths, lengths, chain(devices, counts), devices, order)
 
 
-def build(layout, top):
+def draw(layout, top, tub=True):
     lower = row(layout, f"{top.name}_n", "nfet_g5v0d10v5", NMOS, "VSSH")
     upper = row(layout, f"{top.name}_p", "pfet_g5v0d10v5", PMOS, "VDDH")
-    pins = floating(top, lower, upper, risers=SHARED)
-    label_ports(top, pins, ["HSG", "SEL", "SELB", "VDDH", "VSSH"])
+    return floating(top, lower, upper, risers=SHARED, tub=tub)
+
+
+def build(layout, top):
+    label_ports(top, draw(layout, top), ["HSG", "SEL", "SELB", "VDDH", "VSSH"])

@@ -1,5 +1,5 @@
 from ..array import array
-from .floating import floating, label_ports
+from ..stack import floating, label_ports
 
 # Two transmission-gate MUXes share one island, the four switches another
 PATTERN = "ABBAECCE|DFFFFGGGGD"
@@ -8,7 +8,7 @@ PORTS = ["VX", "VY", "SEL", "SELB", "VA", "VB", "P5", "N5", "P10", "N10", "VDDH"
 SHARED = ("VX", "VY", "VA", "VB", "SEL", "SELB")
 
 
-def build(layout, top):
+def draw(layout, top, tub=True):
     nmos = {"A": ("VA", "SEL", "VX"), "B": ("VA", "SELB", "VY"), "C": ("VB", "SEL", "VY"),
             "E": ("VB", "SELB", "VX"), "F": ("N5", "VB", "VSSH"), "G": ("N10", "VA", "VSSH")}
     pmos = {"A": ("VA", "SELB", "VX"), "B": ("VA", "SEL", "VY"), "C": ("VB", "SELB", "VY"),
@@ -17,5 +17,8 @@ def build(layout, top):
                   ["VSSH", *SHARED, "N5", "N10"])
     upper = array(layout, f"{top.name}_p", "pfet_g5v0d10v5", WIDTH, 0.5, PATTERN, pmos,
                   ["VDDH", *SHARED, "P5", "P10"])
-    pins = floating(top, lower, upper, risers=SHARED)
-    label_ports(top, pins, PORTS)
+    return floating(top, lower, upper, risers=SHARED, tub=tub)
+
+
+def build(layout, top):
+    label_ports(top, draw(layout, top), PORTS)

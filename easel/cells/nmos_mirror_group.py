@@ -1,5 +1,5 @@
 from ..mirror import mirror
-from .floating import floating, label_ports
+from ..stack import floating, label_ports
 
 # drain: W, L, fingers
 DEVICES = {
@@ -11,11 +11,14 @@ OUTPUTS = ["OUT1", "OUT2"]
 SOURCES = {"OUT2": "S2"}
 
 
-def build(layout, top):
+def draw(layout, top, tub=True):
     row = mirror(layout, f"{top.name}_row", "nfet_g5v0d10v5",
                  w={net: w for net, (w, _l, _n) in DEVICES.items()},
                  l={net: l for net, (_w, l, _n) in DEVICES.items()},
                  fingers={net: fingers for net, (_w, _l, fingers) in DEVICES.items()},
                  diode="IN", outputs=OUTPUTS, rail="VSSH", sources=SOURCES)
-    pins = floating(top, lower=row)
-    label_ports(top, pins, ["IN", *OUTPUTS, *SOURCES.values(), "VSSH", "VDDH"])
+    return floating(top, lower=row, tub=tub)
+
+
+def build(layout, top):
+    label_ports(top, draw(layout, top), ["IN", *OUTPUTS, *SOURCES.values(), "VSSH", "VDDH"])

@@ -3,6 +3,7 @@ import klayout.db as db
 from .. import route
 from ..mirror import mirror
 from ..ring import STRAP, around
+from ..stack import label_ports
 from ..tech import dbu
 
 # drain: W, L, fingers
@@ -16,16 +17,20 @@ OUTPUTS = ["OUT1", "OUT2", "OUT3"]
 SOURCES = {"OUT2": "S2"}
 
 
-def build(layout, top):
+def draw(layout, top, devices=DEVICES):
     row = mirror(layout, f"{top.name}_row", "pfet_g5v0d10v5",
-                 w={net: w for net, (w, _l, _n) in DEVICES.items()},
-                 l={net: l for net, (_w, l, _n) in DEVICES.items()},
-                 fingers={net: fingers for net, (_w, _l, fingers) in DEVICES.items()},
+                 w={net: w for net, (w, _l, _n) in devices.items()},
+                 l={net: l for net, (_w, l, _n) in devices.items()},
+                 fingers={net: fingers for net, (_w, _l, fingers) in devices.items()},
                  diode="IN", outputs=OUTPUTS, rail="VDDH", sources=SOURCES)
     top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans()))
     guard = around(top, row.bbox(), "n")
     route.tie(top, row.tracks["VDDH"], guard.metal, dbu(STRAP))
-    for net in ["IN", *OUTPUTS, *SOURCES.values()]:
-        route.pin(top, "met2", row.tracks[net], net)
+    pins = {net: ("met2", row.tracks[net]) for net in ["IN", *OUTPUTS, *SOURCES.values()]}
     side = guard.metal
-    route.pin(top, "met1", db.Box(side.left, side.bottom, side.right, side.bottom + dbu(STRAP)), "VDDH")
+    pins["VDDH"] = ("met1", db.Box(side.left, side.bottom, side.right, side.bottom + dbu(STRAP)))
+    return pins
+
+
+def build(layout, top):
+    label_ports(top, draw(layout, top), ["IN", *OUTPUTS, *SOURCES.values(), "VDDH"])

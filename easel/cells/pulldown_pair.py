@@ -4,13 +4,14 @@ from .. import route
 from ..mosfet import mosfet
 from ..ring import STRAP, around
 from ..route import rect
+from ..stack import label_ports
 from ..tech import dbu
 
 SIZE = {"w": 4, "l": 0.5, "fingers": 2}
 GAP = 1.0   # between the two rings
 
 
-def build(layout, top):
+def draw(layout, top):
     """MS on the left and MR as its mirror image on the right, each in a p+ ring at VSSL."""
     row = mosfet(layout, f"{top.name}_row", "nfet_g5v0d10v5", drain="D", gate="G", source="VSSL", **SIZE)
     top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans()))
@@ -26,8 +27,14 @@ def build(layout, top):
     rail = row.tracks["VSSL"]
     rect(top, "met2", left.metal.left, rail.bottom, right.metal.right, rail.top)
 
+    pins = {}
     for suffix, place in (("S", db.Trans()), ("R", mirror)):
-        route.pin(top, "met2", row.tracks["G"].transformed(place), f"G{suffix}")
-        route.pin(top, "met2", row.tracks["D"].transformed(place), f"D{suffix}")
+        pins[f"G{suffix}"] = ("met2", row.tracks["G"].transformed(place))
+        pins[f"D{suffix}"] = ("met2", row.tracks["D"].transformed(place))
     side = left.metal
-    route.pin(top, "met1", db.Box(side.left, side.bottom, side.right, side.bottom + strap), "VSSL")
+    pins["VSSL"] = ("met1", db.Box(side.left, side.bottom, side.right, side.bottom + strap))
+    return pins
+
+
+def build(layout, top):
+    label_ports(top, draw(layout, top), ["GS", "GR", "DS", "DR", "VSSL"])

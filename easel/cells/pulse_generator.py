@@ -1,5 +1,5 @@
 from ..array import array, chain
-from .floating import stack, label_ports
+from ..stack import stack, label_ports
 
 CHAIN = 3   # inverters after VINB: D(CHAIN - 1) feeds the set gate, D(CHAIN) the reset gate
 
@@ -43,11 +43,14 @@ def row(layout, name, kind, table, rail, order):
     return array(layout, name, kind, widths, lengths, chain(devices, counts), devices, [rail, *order])
 
 
-def build(layout, top):
+def draw(layout, top):
     nmos, pmos = tables()
     shared = ["VIN", "VINB", *[f"D{stage}" for stage in range(1, CHAIN + 1)], "SETB", "RESETB", "GS", "GR"]
     lower = row(layout, f"{top.name}_n", "nfet_01v8", nmos, "VSSL", [*shared, "XS", "XR"])
     upper = row(layout, f"{top.name}_p", "pfet_01v8", pmos, "VDDL", shared)
-    pins = stack(top, lower, upper, risers=shared)
-    label_ports(top, pins, ["VIN", "GS", "GR", "VDDL", "VSSL"])
+    return stack(top, lower, upper, risers=shared)
+
+
+def build(layout, top):
+    label_ports(top, draw(layout, top), ["VIN", "GS", "GR", "VDDL", "VSSL"])
     return []

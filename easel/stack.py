@@ -1,23 +1,24 @@
 import klayout.db as db
 
-from .. import route
-from ..ring import CLEARANCE, STRAP, TAP, around
-from ..ring import tub as deep_tub
-from ..route import rect
-from ..tech import RULES, dbu
+from . import route
+from .ring import CLEARANCE, STRAP, TAP, around
+from .ring import tub as deep_tub
+from .route import rect
+from .tech import RULES, dbu
 
 RISER = 0.37    # met3 width: via2 and its via2.5 enclosure
 RISER_SPACE = 0.5
 
 
-def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH"):
+def floating(top, lower=None, upper=None, risers=(), low="VSSH", high="VDDH", tub=True):
     """Place an NMOS row (lower) and a mirrored PMOS row (upper) in one deep n-well tub.
 
     The NMOS row sits in the isolated p-well inside its p+ ring at low, the PMOS row above it in the tub's
     n-well inside its own n+ ring at high. Both rows face their tracks inward, and a met3 riser joins each
-    net of risers across the rings. Returns the pins placed: {net: (metal, box)}.
+    net of risers across the rings. With tub=False the rows and rings are drawn bare, for a block that
+    places several cells in one tub of its own. Returns the pins placed: {net: (metal, box)}.
     """
-    return stack(top, lower, upper, risers, low, high, tub=True)
+    return stack(top, lower, upper, risers, low, high, tub=tub)
 
 
 def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=False):
