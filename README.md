@@ -63,6 +63,7 @@ xschem stops without writing a netlist when `$HOME/.xschem` is missing, so that 
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes: the cells, the HSG receiver, the pulse generator, the MUX shifter's datasheet, the CI time table and the design-review table |
+| doc/figures/ | pictures for the notes, and `render_layout.py`, which draws a cell's layout to a PNG (`python doc/figures/render_layout.py build/gds/CELL.gds doc/figures/CELL.png [--width PIXELS]`) |
 | build/ | everything that is generated (not committed) |
 
 GDS, extraction, waveform and log files are never committed. They are rebuilt from source by `make`.
