@@ -6,7 +6,7 @@ CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair \
 	nmos_mirror_group mux_pair output_buffer hsg_receiver \
 	pulldown_pair pulse_generator
 
-# Blocks have a schematic and no layout yet.
+# A block's schematic places the cells' own symbols, and its layout places their bare forms.
 BLOCKS = mux_level_shifter
 
 BENCHES = hsg_receiver pulse_generator transfer flip cmti
@@ -30,7 +30,7 @@ BENCH_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set top_is_subckt 0; set lvs_netlist 0; $(XSCHEM_TCL)'
 
 NETLISTS = $(CELLS:%=build/xschem/%.spice) $(BLOCKS:%=build/xschem/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+LAYOUTS = $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 EASEL_SOURCES = $(wildcard easel/*.py easel/cells/*.py)
 

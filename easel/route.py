@@ -43,6 +43,22 @@ def via2(cell, x, y):
     rect(cell, "met3", x - high, y - high, x + high, y + high)
 
 
+def via3(cell, x, y):
+    """A via3 centred on (x, y) with its met3 and met4 landing pads."""
+    half = dbu(RULES["via3.1"]) // 2
+    low = half + dbu(RULES["via3.5"])
+    high = half + dbu(RULES["m4.3"])
+    rect(cell, "via3", x - half, y - half, x + half, y + half)
+    rect(cell, "met3", x - low, y - low, x + low, y + low)
+    rect(cell, "met4", x - high, y - high, x + high, y + high)
+
+
+def label(cell, metal, box, net):
+    """A text on a metal of the top cell, naming an inner net without making it a pin."""
+    centre = box.center()
+    cell.shapes(cell.layout().layer(*LABEL[metal])).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+
+
 def pin(cell, metal, box, net):
     """A pin shape and its text on a metal of the top cell."""
     layout = cell.layout()

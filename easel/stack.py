@@ -31,6 +31,7 @@ def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=F
         route.tie(top, lower.tracks[low], p_ring.metal, strap)
         rings.append(p_ring)
         pins[low] = ("met1", bottom_side(p_ring.metal, strap))
+        pins[f"ring:{low}"] = ("met1", p_ring.metal)
     if upper:
         mirrored = upper.bbox().transformed(db.Trans(db.Trans.M0))
         base = rings[0].outer.top if lower else 0
@@ -43,6 +44,7 @@ def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=F
         tracks = {net: box.transformed(place) for net, box in upper.tracks.items()}
         route.tie(top, tracks[high], n_ring.metal, strap)
         rings.append(n_ring)
+        pins[f"ring:{high}"] = ("met1", n_ring.metal)
 
     # TUB
     if tub:

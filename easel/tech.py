@@ -23,12 +23,14 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
     "prbndry": (235, 4),
 }
 
 # PIN AND LABEL PURPOSES
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # RULES (um), named as in the SKY130 periphery rule manual
 RULES = {
@@ -60,8 +62,16 @@ RULES = {
     "via.5a": 0.085,         # the same, on one of two adjacent sides
     "via2.1a": 0.2,          # via2 size
     "via2.4": 0.04,          # met2 enclosure of via2
+    "via2.4a": 0.085,        # the same, on one of two adjacent sides
     "via2.5": 0.085,         # met3 enclosure of via2 on one of two adjacent sides
+    "m3.1": 0.3,             # met3 width
     "m3.2": 0.3,             # met3 spacing
+    "via3.1": 0.2,           # via3 size
+    "via3.4": 0.06,          # met3 enclosure of via3
+    "via3.5": 0.09,          # the same, on one of two adjacent sides
+    "m4.1": 0.3,             # met4 width
+    "m4.2": 0.3,             # met4 spacing
+    "m4.3": 0.065,           # met4 enclosure of via3
     "nwell.5": 0.4,          # n-well enclosure of deep n-well
     "nwell.6": 1.03,         # deep n-well enclosure of an n-well hole
     "dnwell.2": 3.0,         # deep n-well width

@@ -4,8 +4,8 @@ import klayout.db as db
 
 from ..tech import DBU, LAYERS, RULES, dbu
 from ..route import rect
-from . import (guard_ring, hsg_receiver, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group,
-               pulldown_pair, pulse_generator)
+from . import (guard_ring, hsg_receiver, latch_pair, mux_level_shifter, mux_pair, nmos_mirror_group, output_buffer,
+               pmos_mirror_group, pulldown_pair, pulse_generator)
 
 CELLS = {
     "guard_ring_nfet": guard_ring.nfet,
@@ -18,6 +18,7 @@ CELLS = {
     "hsg_receiver": hsg_receiver.build,
     "pulldown_pair": pulldown_pair.build,
     "pulse_generator": pulse_generator.build,
+    "mux_level_shifter": mux_level_shifter.build,
 }
 
 

@@ -11,11 +11,11 @@ OUTPUTS = ["OUT1", "OUT2"]
 SOURCES = {"OUT2": "S2"}
 
 
-def draw(layout, top, tub=True):
+def draw(layout, top, tub=True, devices=DEVICES):
     row = mirror(layout, f"{top.name}_row", "nfet_g5v0d10v5",
-                 w={net: w for net, (w, _l, _n) in DEVICES.items()},
-                 l={net: l for net, (_w, l, _n) in DEVICES.items()},
-                 fingers={net: fingers for net, (_w, _l, fingers) in DEVICES.items()},
+                 w={net: w for net, (w, _l, _n) in devices.items()},
+                 l={net: l for net, (_w, l, _n) in devices.items()},
+                 fingers={net: fingers for net, (_w, _l, fingers) in devices.items()},
                  diode="IN", outputs=OUTPUTS, rail="VSSH", sources=SOURCES)
     return floating(top, lower=row, tub=tub)
 

@@ -29,6 +29,7 @@ def draw(layout, top, devices=DEVICES):
     pins = {net: ("met2", row.tracks[net]) for net in ["IN", *OUTPUTS, *SOURCES.values()]}
     side = guard.metal
     pins["VDDH"] = ("met1", db.Box(side.left, side.bottom, side.right, side.bottom + dbu(STRAP)))
+    pins["ring:VDDH"] = ("met1", side)
     return pins
 
 
