@@ -75,11 +75,11 @@ def unique(choices):
     return kept
 
 
-def array(layout, cell_name, name, w, l, pattern, devices, order):
+def array(layout, cell_name, name, w, l, pattern, devices, order, bars=()):
     """A row of one device type. w and l are each device's total width and length, or dicts of them by letter.
 
     Every finger has one width, so a device's total width over its finger count must be the same for all.
-    A dummy takes the length of the nearest device.
+    A dummy takes the length of the nearest device. order and bars go to draw_row.
     """
     fingers = parse(pattern, devices)
     letters = [letter for letter in pattern if letter != GAP]
@@ -99,7 +99,7 @@ def array(layout, cell_name, name, w, l, pattern, devices, order):
     for position, finger in enumerate(placed):
         nearest = min(real, key=lambda other: abs(other - position))
         finger.length = drawn[letters[nearest]][2]
-    return draw_row(layout, cell_name, kind, width, fingers, order)
+    return draw_row(layout, cell_name, kind, width, fingers, order, bars)
 
 
 def chain(devices, counts):

@@ -59,10 +59,12 @@ def check_size(name, w, l, fingers):
     return kind, width, length
 
 
-def draw_row(layout, name, kind, width, fingers, order):
+def draw_row(layout, name, kind, width, fingers, order, bars=()):
     """Draw fingers left to right, BREAK starting a new diffusion island; terminals go up to met2 tracks.
 
-    Tracks are stacked above the gate contacts in the given net order, nearest first.
+    Tracks are stacked above the gate contacts in the given net order, nearest first. An entry of order may be
+    a tuple of nets that share one level, side by side, where their tracks do not overlap. Neighbouring gates
+    of a net in bars are joined by an li bar over their contacts, and only the first of them takes a lane.
     """
     cell = layout.create_cell(name)
     # Lanes over a strip and a gate must clear each other, which short gates cannot give.
@@ -122,15 +124,19 @@ def draw_row(layout, name, kind, width, fingers, order):
     head_low = width + dbu(HEAD_GAP)
     head_high = head_low + contact
     poly_top = head_high + dbu(RULES["licon.8a"])
-    for box, finger in gate_boxes:
+    li_low, li_high = strap(head_low, head_high)
+    for index, (box, finger) in enumerate(gate_boxes):
         centre = box.center().x
         head = max(finger.length, contact + 2 * dbu(RULES["licon.8"]))
         rect(cell, "poly", box.left, -dbu(RULES["poly.8"]), box.right, poly_top)
         if head > finger.length:
             rect(cell, "poly", centre - head // 2, head_low - dbu(RULES["licon.8a"]), centre + head // 2, poly_top)
         rect(cell, "licon", centre - contact // 2, head_low, centre + contact // 2, head_high)
-        li_low, li_high = strap(head_low, head_high)
         rect(cell, "li", centre - contact // 2, li_low, centre + contact // 2, li_high)
+        before = gate_boxes[index - 1] if index else None
+        if before and finger.gate in bars and before[1].gate == finger.gate and box.left - before[0].right == sd:
+            rect(cell, "li", before[0].center().x, li_low, centre, li_high)
+            continue
         middle = (li_low + li_high) // 2
         rect(cell, "mcon", centre - mcon // 2, middle - mcon // 2, centre + mcon // 2, middle + mcon // 2)
         terminals.append((centre, middle - mcon // 2 - dbu(RULES["m1.5"]), finger.gate))
@@ -139,8 +145,10 @@ def draw_row(layout, name, kind, width, fingers, order):
     rect(cell, "npc", first - contact // 2 - grow, head_low - grow, last + contact // 2 + grow, head_high + grow)
 
     # TRACKS
-    nets = [net for net in order if any(net == terminal[2] for terminal in terminals)]
-    missing = {terminal[2] for terminal in terminals} - set(nets)
+    drawn = {terminal[2] for terminal in terminals}
+    levels = [[net for net in (entry if isinstance(entry, tuple) else (entry,)) if net in drawn] for entry in order]
+    levels = [level for level in levels if level]
+    missing = drawn - {net for level in levels for net in level}
     if missing:
         raise DrawError(f"no track is ordered for {sorted(missing)}")
     row = Row(cell, kind, width, [finger for finger in fingers], gates=[box for box, _ in gate_boxes],
@@ -148,10 +156,12 @@ def draw_row(layout, name, kind, width, fingers, order):
     track = dbu(TRACK)
     bottom = poly_top + dbu(0.3)
     reach = dbu(RULES["via.5a"]) + dbu(RULES["via.1a"]) // 2
-    for position, net in enumerate(nets):
+    for position, level in enumerate(levels):
         low = bottom + position * (track + dbu(TRACK_SPACE))
-        reached = [terminal[0] for terminal in terminals if terminal[2] == net]
-        row.tracks[net] = rect(cell, "met2", min(reached) - reach, low, max(reached) + reach, low + track)
+        for net in level:
+            reached = [terminal[0] for terminal in terminals if terminal[2] == net]
+            row.tracks[net] = rect(cell, "met2", min(reached) - reach, low, max(reached) + reach, low + track)
+        check_level(level, row.tracks)
 
     # LANES
     for centre, start, net in terminals:
@@ -159,6 +169,15 @@ def draw_row(layout, name, kind, width, fingers, order):
         rect(cell, "met1", centre - lane, start, centre + lane, middle + reach)
         route.via1(cell, centre, middle)
     return row
+
+
+def check_level(level, tracks):
+    """Refuse tracks that share a level and would touch or overlap."""
+    space = dbu(RULES["m2.2"])
+    spans = sorted((tracks[net].left, tracks[net].right, net) for net in level)
+    for (_left, right, net), (left, _right, other) in zip(spans, spans[1:]):
+        if left - right < space:
+            raise DrawError(f"the tracks of {net} and {other} share a level and come closer than {RULES['m2.2']} um")
 
 
 def strap(low, high):

@@ -55,6 +55,7 @@ RULES = {
     "ct.2": 0.19,            # mcon spacing
     "m1.2": 0.14,            # met1 spacing
     "m1.5": 0.06,            # met1 enclosure of mcon on one of two adjacent sides
+    "m2.2": 0.14,            # met2 spacing
     "via.1a": 0.15,          # via size
     "via.4a": 0.055,         # met1 enclosure of via
     "via.5a": 0.085,         # the same, on one of two adjacent sides

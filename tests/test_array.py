@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from easel.array import array, parse
@@ -112,3 +113,34 @@ def test_chain_shares_where_it_can_and_breaks_where_it_cannot():
     assert pattern == "AABBCE|FF"
     fingers = parse(pattern, devices)
     assert fingers[5].right == "Y1" and fingers[6] is None
+
+
+SIDE = {"A": ("OUT1", "IN1", "VSS"), "B": ("OUT2", "IN2", "VSS")}
+
+
+def test_tracks_share_a_level_side_by_side(layout):
+    row = array(layout, "row", "nfet_01v8", 0.84, 0.15, "AABB", SIDE, ["VSS", ("OUT1", "OUT2"), "IN1", "IN2"])
+    tracks = row.tracks
+    assert tracks["OUT1"].bottom == tracks["OUT2"].bottom
+    assert tracks["OUT1"].right < tracks["OUT2"].left
+    assert tracks["IN1"].bottom > tracks["OUT1"].top
+    alone = array(layout, "alone", "nfet_01v8", 0.84, 0.15, "AABB", SIDE, ["VSS", "OUT1", "OUT2", "IN1", "IN2"])
+    assert alone.tracks["IN2"].bottom > tracks["IN2"].bottom
+
+
+def test_tracks_that_overlap_cannot_share_a_level(layout):
+    with pytest.raises(DrawError, match="share a level"):
+        array(layout, "row", "nfet_01v8", 0.84, 0.15, "AABB", SIDE, ["VSS", ("OUT1", "IN1"), "OUT2", "IN2"])
+
+
+def test_barred_gates_take_one_lane(layout):
+    def vias_on(row, net):
+        return (region(row.cell, "via") & db.Region(row.tracks[net])).count()
+
+    plain = array(layout, "plain", "nfet_01v8", 0.84, 0.15, "AABB", SIDE, ["VSS", "OUT1", "OUT2", "IN1", "IN2"])
+    barred = array(layout, "barred", "nfet_01v8", 0.84, 0.15, "AABB", SIDE, ["VSS", "OUT1", "OUT2", "IN1", "IN2"],
+                   bars=("IN1",))
+    assert (vias_on(plain, "IN1"), vias_on(plain, "IN2")) == (2, 2)
+    assert (vias_on(barred, "IN1"), vias_on(barred, "IN2")) == (1, 2)
+    assert region(barred.cell, "li").merged().count() == region(plain.cell, "li").merged().count() - 1
+
