@@ -4,7 +4,7 @@ from . import route
 from .ring import CLEARANCE, STRAP, TAP, around
 from .ring import tub as deep_tub
 from .route import rect
-from .tech import RULES, dbu
+from .tech import RULES, DrawError, dbu
 
 RISER = 0.37    # met3 width: via2 and its via2.5 enclosure
 RISER_SPACE = 0.5
@@ -62,8 +62,8 @@ def stack(top, lower=None, upper=None, risers=(), low="VSSL", high="VDDL", tub=F
     if risers:
         for net, x in riser_places(risers, lower.tracks, tracks):
             y0, y1 = lower.tracks[net].center().y, tracks[net].center().y
-            for track in (lower.tracks[net], tracks[net]):
-                stretch(top, track, x)
+            for track, row_tracks in ((lower.tracks[net], lower.tracks), (tracks[net], tracks)):
+                stretch(top, track, x, row_tracks.values())
             route.via2(top, x, y0)
             route.via2(top, x, y1)
             width = dbu(RISER)
@@ -90,11 +90,17 @@ def riser_places(nets, lower, upper):
     return placed
 
 
-def stretch(top, track, x):
-    """Stretch a met2 track sideways, where needed, to take a via2 at x."""
+def stretch(top, track, x, others=()):
+    """Stretch a met2 track sideways, where needed, to take a via2 at x, clear of the others on its level."""
     pad = dbu(0.2)
     if track.left > x - pad or track.right < x + pad:
-        rect(top, "met2", min(track.left, x - pad), track.bottom, max(track.right, x + pad), track.top)
+        left, right = min(track.left, x - pad), max(track.right, x + pad)
+        space = dbu(RULES["m2.2"])
+        for other in others:
+            beside = other != track and other.bottom == track.bottom
+            if beside and other.left < right + space and left < other.right + space:
+                raise DrawError("a riser stretches a track into another track on its level")
+        rect(top, "met2", left, track.bottom, right, track.top)
 
 
 def bottom_side(metal, strap):

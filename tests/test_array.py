@@ -144,3 +144,15 @@ def test_barred_gates_take_one_lane(layout):
     assert (vias_on(barred, "IN1"), vias_on(barred, "IN2")) == (1, 2)
     assert region(barred.cell, "li").merged().count() == region(plain.cell, "li").merged().count() - 1
 
+
+def test_a_riser_may_not_stretch_a_track_into_its_neighbour(layout):
+    from easel.stack import stack
+    crossed = {"A": ("OUT1", "IN1", "VDD"), "B": ("OUT2", "IN2", "VDD")}
+    order = [("OUT1", "OUT2"), "IN1", "IN2"]
+    widths = {"A": 1.68, "B": 0.84}
+    lower = array(layout, "lower", "nfet_01v8", widths, 0.15, "AAAABB", SIDE, ["VSS", *order])
+    upper = array(layout, "upper", "pfet_01v8", widths, 0.15, "BBAAAA", crossed, ["VDD", *order])
+    with pytest.raises(DrawError, match="stretches a track"):
+        stack(layout.create_cell("top"), lower, upper, risers=["OUT2"], low="VSS", high="VDD")
+    apart = array(layout, "apart", "pfet_01v8", widths, 0.15, "AAAABB", crossed, ["VDD", *order])
+    stack(layout.create_cell("fine"), lower, apart, risers=["OUT1", "OUT2"], low="VSS", high="VDD")
