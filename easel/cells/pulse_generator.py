@@ -35,19 +35,26 @@ def tables():
     return nmos, pmos
 
 
+# The driver outputs take the first levels beside VIN and VINB, so that their drain lanes stop short of the
+# lanes that rise past them to SETB and RESETB, and each driver's gates are barred in li under one lane.
+# Both keep GS and GR from coupling to the gate that drives them (doc/pulse_generator.rst).
+ORDER = [("VIN", "GR"), ("VINB", "GS"), *[f"D{stage}" for stage in range(1, CHAIN + 1)], "SETB", "RESETB"]
+BARS = ("SETB", "RESETB")
+
+
 def row(layout, name, kind, table, rail, order):
     devices = {letter: nets for letter, (nets, _w, _l, _n) in table.items()}
     counts = {letter: fingers for letter, (_nets, _w, _l, fingers) in table.items()}
     widths = {letter: w for letter, (_nets, w, _l, _n) in table.items()}
     lengths = {letter: l for letter, (_nets, _w, l, _n) in table.items()}
-    return array(layout, name, kind, widths, lengths, chain(devices, counts), devices, [rail, *order])
+    return array(layout, name, kind, widths, lengths, chain(devices, counts), devices, [rail, *order], BARS)
 
 
 def draw(layout, top):
     nmos, pmos = tables()
     shared = ["VIN", "VINB", *[f"D{stage}" for stage in range(1, CHAIN + 1)], "SETB", "RESETB", "GS", "GR"]
-    lower = row(layout, f"{top.name}_n", "nfet_01v8", nmos, "VSSL", [*shared, "XS", "XR"])
-    upper = row(layout, f"{top.name}_p", "pfet_01v8", pmos, "VDDL", shared)
+    lower = row(layout, f"{top.name}_n", "nfet_01v8", nmos, "VSSL", [*ORDER, "XS", "XR"])
+    upper = row(layout, f"{top.name}_p", "pfet_01v8", pmos, "VDDL", ORDER)
     return stack(top, lower, upper, risers=shared)
 
 
