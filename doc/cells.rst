@@ -67,8 +67,8 @@ and the latch pair were set for the MUX shifter (``doc/mux_level_shifter.rst``).
    * - pulse_generator
      - thin-oxide input inverter, three-stage delay chain, two NAND edge gates and two gate drivers, p+ ring at VSSL and n+ ring at VDDL (doc/pulse_generator.rst)
      - VIN GS GR VDDL VSSL
-     - 794.4
-     - 152.6
+     - 712.8
+     - 138.9
 
 Every floating-domain cell sits in its own deep n-well tub, closed by an
 n-well ring with n+ taps at VDDH. Its NMOS devices stand in the isolated p-well

@@ -547,37 +547,37 @@ came from the same bench with ``--at vssh=0 --at width=0.12,0.14,...,0.32``
    * - tt
      - 0.20
      - 0.231
-     - 0.593
+     - 0.586
      - 0.101
    * - ss_hot
      - 0.28
      - 0.361
-     - 0.954
+     - 0.945
      - 0.083
    * - ff_cold
      - 0.14
      - 0.165
-     - 0.402
+     - 0.396
      - 0.102
    * - sf_hot
      - 0.20
      - 0.300
-     - 0.782
+     - 0.773
      - 0.080
    * - fs_cold
      - 0.18
      - 0.187
-     - 0.471
+     - 0.466
      - 0.104
    * - ss_hot_hv
      - 0.28
      - 0.361
-     - 0.954
+     - 0.945
      - 0.083
    * - ss_cold_hv
      - 0.26
      - 0.307
-     - 0.842
+     - 0.830
      - 0.094
 
 The pulse columns are the shorter of the generator's set and reset widths, the

@@ -59,17 +59,17 @@ already discharged when the pulse starts.
 The set width runs through the falling edge of VINB and two chain stages, the
 reset width through three chain stages. MN0 is sized so that VINB falls in
 about the time of a chain stage's falling edge, which keeps the set and reset
-widths within 4 % of each other at every corner and within 1 % at four of the
+widths within 4 % of each other at every corner and within 1 % at three of the
 seven. MN0 sets neither delay, because the set pulse starts from VIN and the
 reset pulse from the rising edge of VINB. The reset delay is longer than the
-set delay by the input inverter, 54 to 119 ps. VIN drives only the input
+set delay by the input inverter, 50 to 110 ps. VIN drives only the input
 inverter and the set NAND.
 
 The width should shrink as the pulldown current grows, since their product
 is the charge that a pulse delivers to the mirror. Every chain stage has a
 long NMOS (0.84/0.42 um) and a short, wide PMOS (3.36/0.15 um), so the falling
 edges of the chain follow the NMOS, as the pulldown does. Width times pulldown
-current stays between 0.274 and 0.316 pC over the seven corners, within 7 % of
+current stays between 0.270 and 0.311 pC over the seven corners, within 7 % of
 the mean. The extremes are the skewed corners, fs_cold lowest and sf_hot
 highest. In the schematic sizing runs with five stages, a chain with
 L = 0.5 um on both device types spread by a factor of 1.21, and one with the
@@ -77,8 +77,12 @@ long PMOS instead by 1.35.
 
 Most of the width comes from wiring. The layout brings every terminal up to a
 bank of met2 tracks, one track per net, with met3 risers between the NMOS and
-PMOS rows. Extraction gives D1 10 fF and D2, D3, VINB, SETB and RESETB 19 to
-23 fF of wiring each, while the input of a chain stage is about 7 fF of gate.
+PMOS rows. The tracks stack in levels above the gate contacts. GR and GS take
+the first two levels beside VIN and VINB, whose tracks end before the
+drivers, and the four gates of each driver are joined by an li bar under one
+lane (see Overshoot below). Extraction gives D1 10 fF, D2, D3 and VINB 19 to
+23 fF, SETB 17 fF and RESETB 14 fF of wiring, while the input of a chain stage
+is about 7 fF of gate.
 On the schematic alone the same sizes give pulses of 0.15 to 0.35 ns, which
 miss every window. A change to the routing will therefore move the widths, and
 the sizing must be checked again on the extracted netlist.
@@ -335,18 +339,18 @@ whole shifter fix the width.
 
 With the new least charge every window runs from about half of its maximum
 to the maximum, and every extracted width lies inside its window. The tightest edge is the maximum at
-ss_cold_hv, where the reset width of 0.847 ns is 1.5 % below 0.86 ns. The
-tt widths of 0.593 and 0.597 ns are just below the plan's first cut (0.6 to
+ss_cold_hv, where the reset width of 0.839 ns is 2.5 % below 0.86 ns. The
+tt widths of 0.586 and 0.588 ns are just below the plan's first cut (0.6 to
 1 ns), because the window at tt ends at 0.66 ns.
 
 The pulse alone costs 4.1 to 4.9 pJ at these widths (the charge times
 5 V + 2 vfloat), highest at ss_cold_hv, so the 5 pJ energy row leaves 0.1 to
-0.9 pJ for the latch, the mirrors and the low side. Even at Q_min the pulse
-would cost 2.2 to 2.5 pJ. The low side takes 0.36 to 0.54 pJ per transition
-from VDDL on the extracted netlist, so at ss_cold_hv, ss_hot_hv and ff_cold
-the pulse and the low side together already pass 5 pJ. That figure is the
-bench's VDDL source current integrated over each edge and averaged over the
-two edges.
+0.95 pJ for the latch, the mirrors and the low side. Even at Q_min the pulse
+would cost 2.2 to 2.5 pJ. The low side takes 0.33 to 0.49 pJ per transition
+from VDDL on the extracted netlist, so at ss_cold_hv and ff_cold the pulse
+and the low side together already pass 5 pJ, and ss_hot_hv comes to 4.97 pJ.
+That figure is the bench's VDDL source current integrated over each edge and
+averaged over the two edges.
 
 Two rows bind. VIN at vdd / 2 to the gate at vdd / 2 may take at most 0.5 ns
 for each edge at every corner, which is the 0.25 ns for the input inverter and
@@ -402,8 +406,8 @@ Results
 -------
 
 The extracted figures come from
-``signoff sim signoff/level_shifter.toml pulse -j 4 --samples 0``, run on
-2026-12-21. It extracts the layout, runs the seven corners of the
+``signoff sim signoff/level_shifter.toml pulse -j 2 --samples 0``, run on
+2026-12-22 with the layout of the overshoot change below. It extracts the layout, runs the seven corners of the
 configuration and judges each window row at its own corner. Every row is met.
 The charge column is the wider of the two pulses times the pulldown current
 of the windows table.
@@ -421,53 +425,53 @@ of the windows table.
      - charge (pC)
    * - tt
      - tt, 27 C, 1.80 V
-     - 0.597
-     - 0.593
-     - 0.140
-     - 0.207
-     - 0.302
+     - 0.588
+     - 0.586
+     - 0.117
+     - 0.179
+     - 0.297
    * - ss_hot
      - ss, 125 C, 1.60 V
-     - 0.989
-     - 0.954
-     - 0.219
-     - 0.307
-     - 0.294
+     - 0.975
+     - 0.945
+     - 0.183
+     - 0.263
+     - 0.289
    * - ff_cold
      - ff, -40 C, 1.95 V
-     - 0.402
-     - 0.411
-     - 0.102
-     - 0.156
-     - 0.298
+     - 0.396
+     - 0.405
+     - 0.086
+     - 0.137
+     - 0.295
    * - sf_hot
      - sf, 125 C, 1.60 V
-     - 0.789
-     - 0.782
-     - 0.158
-     - 0.239
-     - 0.316
+     - 0.777
+     - 0.773
+     - 0.132
+     - 0.207
+     - 0.311
    * - fs_cold
      - fs, -40 C, 1.95 V
-     - 0.475
-     - 0.471
-     - 0.127
-     - 0.182
-     - 0.274
+     - 0.468
+     - 0.466
+     - 0.108
+     - 0.158
+     - 0.270
    * - ss_hot_hv
      - ss, 125 C, 1.60 V
-     - 0.989
-     - 0.954
-     - 0.219
-     - 0.307
-     - 0.294
+     - 0.975
+     - 0.945
+     - 0.183
+     - 0.263
+     - 0.289
    * - ss_cold_hv
      - ss, -40 C, 1.60 V
-     - 0.842
-     - 0.847
-     - 0.223
-     - 0.341
-     - 0.307
+     - 0.830
+     - 0.839
+     - 0.184
+     - 0.295
+     - 0.304
 
 The schematic figures of the same sizes come from
 ``signoff sim signoff/level_shifter.toml pulse --schematic -j 4 --samples 0``,
@@ -540,15 +544,108 @@ so their figures are equal. Note that ``--corner`` with a list of corners made
 ``signoff sim`` judge every window row at every listed corner, so the tables
 were made without it.
 
-At ss_cold_hv the reset delay of 0.341 ns splits into 98 ps from VIN to VINB,
-114 ps from VINB to RESETB and 129 ps from RESETB to GR.
+At ss_cold_hv the reset delay of 0.295 ns splits into 98 ps from VIN to VINB,
+101 ps from VINB to RESETB and 96 ps from RESETB to GR.
 
 Measures added to copies of the extracted runs give the following. GS stays
-below 14 mV through the falling edge of VIN and GR through the rising edge at
-every corner. Both gates reach vdd and overshoot by up to 9.5 % (1.75 V at
-ss_cold_hv and 2.07 V at fs_cold) where SETB or RESETB rises at the end of the
-pulse and couples through the driver and its wiring. GS rises from 10 to 90 %
-in 79 to 137 ps.
+below 10 mV through the falling edge of VIN and GR below 13 mV through the
+rising edge at every corner. GS rises from 10 to 90 % in 67 to 114 ps.
+
+Overshoot
+~~~~~~~~~
+
+Both gates reach vdd and overshoot where SETB or RESETB rises at the end of
+the pulse, which couples into GS or GR through the driver's own gate-drain
+capacitance and through the wires between them. With the earlier layout the
+overshoot reached 9.5 % of vdd (1.752 V at ss_cold_hv and 2.067 V at fs_cold),
+which puts more than the 1.95 V thin-oxide rating across the drivers. It now
+reaches 5.2 % (1.683 V and 2.013 V).
+
+In the earlier layout extraction gave 3.70 fF from GS to SETB, 4.38 fF from GR
+to RESETB and 1.52 fF from GS to RESETB. With these set to zero in copies of
+the runs, the overshoot at fs_cold and ss_cold_hv fell from 92 to 152 mV to 43
+to 62 mV, so the wires gave more than half of it. GS and GR were the last
+tracks of the bank, so each driver's drain lanes rose beside its own gate
+lanes, at the 0.14 um met1 spacing, past the SETB and RESETB tracks to the top
+of the bank, 3.8 to 4.3 um in each row. In both rows the GS track also ran
+beside the RESETB track.
+
+GR and GS now take the first two levels of the bank above the rail's, beside
+VIN and VINB, so their drain lanes stop there. The four gates of each driver
+are joined by an li bar over their contacts under a single lane, so three of
+the four gate lanes beside the drain lanes are gone. The three couplings are
+now 0.89, 0.79 and 0.44 fF. The bank is two levels shorter, so the cell is
+712.8 um2 instead of 794.4 um2. SETB and RESETB carry less wire, so the delays
+are 16 to 46 ps shorter and the widths 0.9 to 1.5 % shorter than with the
+earlier layout.
+
+The table gives the highest v(GS) and v(GR) over the run, from the earlier
+layout, from the present one, and from copies of the present runs with the
+wires from GS and GR to SETB and RESETB set to zero. ss_hot_hv gives the
+figures of ss_hot.
+
+.. list-table:: Highest GS / GR (V)
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - corner
+     - vdd (V)
+     - earlier layout
+     - present layout
+     - no wire to SETB, RESETB
+   * - tt
+     - 1.80
+     - 1.868 / 1.888
+     - 1.845 / 1.846
+     - 1.835 / 1.836
+   * - ss_hot
+     - 1.60
+     - 1.660 / 1.682
+     - 1.638 / 1.642
+     - 1.629 / 1.632
+   * - ff_cold
+     - 1.95
+     - 2.022 / 2.038
+     - 1.998 / 1.998
+     - 1.987 / 1.988
+   * - sf_hot
+     - 1.60
+     - 1.646 / 1.660
+     - 1.630 / 1.631
+     - 1.623 / 1.624
+   * - fs_cold
+     - 1.95
+     - 2.042 / 2.067
+     - 2.011 / 2.013
+     - 1.998 / 2.000
+   * - ss_cold_hv
+     - 1.60
+     - 1.727 / 1.752
+     - 1.683 / 1.679
+     - 1.663 / 1.660
+
+What is left is mostly the drivers' own. Without the wires to SETB and RESETB
+the gates still overshoot by 48 to 63 mV at fs_cold and ss_cold_hv, and the
+wires that remain (the one gate lane and the li bar beside each driver's drain
+lanes, and each gate's fringe to its drain contacts) add 13 to 20 mV. The
+driver PMOS in its linear region couples SETB to GS through half its channel,
+and its width sets both that capacitance and the current that pulls GS back,
+so the size does not help: in copies of the present runs, half or twice the
+driver PMOS width, or half the driver NMOS width, left the higher of the two
+gates at fs_cold and ss_cold_hv within 5 mV of its figure.
+
+At the 1.95 V corners any overshoot passes the rating, so the layout cannot
+close this alone. Two changes would. VDDL could be held to at most 1.88 V,
+1.95 V less the 63 mV by which fs_cold overshoots now. Or the drivers could be
+5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5), whose rating the overshoot
+does not reach. With the same widths and L = 0.5 um in copies of the runs, the
+reset delay became 0.557 ns at ss_cold_hv, past its 0.5 ns row, and the
+overshoot grew, so they would need new sizes and a new layout.
+
+The figures of both layouts come from
+``signoff sim signoff/level_shifter.toml pulse -j 2 --samples 0``, run on
+2026-12-22 before and after the change, and from measures added to copies of
+those runs.
 
 Extracted sizing
 ----------------
