@@ -255,7 +255,9 @@ generator inside the block.
 vfloat, slew, plateau, hsg_rise and wire) slews VSSH by 5 V at ``slew`` V/ns,
 12 ns into each run, with VDDH vfloat above it and 1 fF on VOUT. Each history
 is its own transient from an operating point in the state under test, found
-with nodesets on VX and VY and no uic. The control section sets the history's
+with VX and VY held at their rails by ``.ic`` and no uic. Nodesets were used
+at first, but the extracted block then settled on the latch's balance point
+(VX = VY = 3.02 V) in low_rise_rest at fs_cold. The control section sets the history's
 parameters with ``alterparam`` and ``reset``, so every history of a run sees
 the same mismatch sample. HSG - VSSH sits at the plateau through the slews
 that the switch makes (rising with VOUT high, falling with VOUT low) and

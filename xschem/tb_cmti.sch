@@ -83,7 +83,9 @@ xset_junction set_drain set_drain 0 0 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=
 Breset_junction reset_drain 0 V=v(x1.dr)-v(vddh)
 xreset_junction reset_drain reset_drain 0 0 sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=4 ad=0.58 pd=5.16 as=0.87 ps=7.74
 
-.nodeset v(x1.vx)=\{vssh_from+(1-state)*vfloat\} v(x1.vy)=\{vssh_from+state*vfloat\}
+* VX and VY are held in the state during the operating point, without uic. Nodesets alone let the
+* extracted block settle on the latch's balance point at fs_cold.
+.ic v(x1.vx)=\{vssh_from+(1-state)*vfloat\} v(x1.vy)=\{vssh_from+state*vfloat\}
 .options method=gear"}
 C {code_shown.sym} 1300 -160 0 0 {name=measure only_toplevel=false value=".control
 * HISTORIES

@@ -99,6 +99,9 @@ class Wiring:
                     self.take(self.column(spot, track.center().y, to))
                     route.via2(self.top, spot, track.center().y)
                 return [spot for spot, _, _ in spots]
+        # A group resized on one side only has no mirror place, so each column then finds its own.
+        if len(pairs) > 1:
+            return [self.drop([pair])[0] for pair in pairs]
         raise DrawError(f"no free place for a met3 column from the met2 track at {first}")
 
     def extend(self, riser, to):
