@@ -17,37 +17,51 @@ from pathlib import Path
 # From the SkyWater SKY130 PDK documentation, page "Device Details", under "Operating Voltages where SPICE models
 # are valid". The sections "5.0V/10.5V NMOS FET" and "5.0V/10.5V PMOS FET" allow |VGS| up to 5.5 V, and their
 # titles carry the 10.5 V drain rating (the models hold to |VDS| of 11.0 V). The sections "1.8V NMOS FET",
-# "1.8V PMOS FET" and their low-VT and high-VT variants allow 1.95 V for VDS, VGS and reverse VBS. The page gives
-# no gate-to-drain or gate-to-bulk figure, so gate to drain is held to the drain rating and every thin-oxide pair
-# to 1.95 V.
+# "1.8V PMOS FET" and their low-VT and high-VT variants allow 1.95 V for VDS, VGS and reverse VBS.
+# The layouts draw the thick-oxide devices symmetric, so either diffusion can act as the drain, and Magic writes
+# the two in no fixed order. The 5.5 V rating is therefore held in the direction that turns the channel on (gate
+# above an NMOS diffusion, below a PMOS one) against both diffusions. The reverse direction, gate to either
+# diffusion, is held to the 10.5 V drain rating as |VDS| is, because the page gives no figure for it. Every
+# thin-oxide pair is held to 1.95 V in both directions.
 THICK_DRAIN_V = 10.5
 THICK_GATE_V = 5.5
 THIN_V = 1.95
 
-THIN = {
-    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
-    "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt",
-}
-THICK = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
-
 TERMINALS = ("drain", "gate", "source", "bulk")
 DRAIN, GATE, SOURCE, BULK = range(4)
 
-# (margin, rating, first terminal, second terminal)
+# (margin, rating, first terminal, second terminal, sense)
+# A sense of 1 takes the peak of V(first) - V(second), -1 that of V(second) - V(first), and 0 the larger.
+THIN = [
+    ("gate", THIN_V, GATE, DRAIN, 0),
+    ("gate", THIN_V, DRAIN, SOURCE, 0),
+    ("gate", THIN_V, GATE, SOURCE, 0),
+    ("gate", THIN_V, DRAIN, BULK, 0),
+    ("gate", THIN_V, GATE, BULK, 0),
+    ("gate", THIN_V, SOURCE, BULK, 0),
+]
+THICK_NMOS = [
+    ("drain", THICK_DRAIN_V, DRAIN, SOURCE, 0),
+    ("gate", THICK_GATE_V, GATE, DRAIN, 1),
+    ("gate", THICK_GATE_V, GATE, SOURCE, 1),
+    ("drain", THICK_DRAIN_V, GATE, DRAIN, -1),
+    ("drain", THICK_DRAIN_V, GATE, SOURCE, -1),
+]
+THICK_PMOS = [
+    ("drain", THICK_DRAIN_V, DRAIN, SOURCE, 0),
+    ("gate", THICK_GATE_V, GATE, DRAIN, -1),
+    ("gate", THICK_GATE_V, GATE, SOURCE, -1),
+    ("drain", THICK_DRAIN_V, GATE, DRAIN, 1),
+    ("drain", THICK_DRAIN_V, GATE, SOURCE, 1),
+]
 CHECKS = {
-    "thick": [
-        ("drain", THICK_DRAIN_V, DRAIN, SOURCE),
-        ("drain", THICK_DRAIN_V, GATE, DRAIN),
-        ("gate", THICK_GATE_V, GATE, SOURCE),
-    ],
-    "thin": [
-        ("gate", THIN_V, GATE, DRAIN),
-        ("gate", THIN_V, DRAIN, SOURCE),
-        ("gate", THIN_V, GATE, SOURCE),
-        ("gate", THIN_V, DRAIN, BULK),
-        ("gate", THIN_V, GATE, BULK),
-        ("gate", THIN_V, SOURCE, BULK),
-    ],
+    "sky130_fd_pr__nfet_01v8": THIN,
+    "sky130_fd_pr__pfet_01v8": THIN,
+    "sky130_fd_pr__nfet_01v8_lvt": THIN,
+    "sky130_fd_pr__pfet_01v8_lvt": THIN,
+    "sky130_fd_pr__pfet_01v8_hvt": THIN,
+    "sky130_fd_pr__nfet_g5v0d10v5": THICK_NMOS,
+    "sky130_fd_pr__pfet_g5v0d10v5": THICK_PMOS,
 }
 MARGINS = ("drain", "gate")
 
@@ -75,9 +89,9 @@ class Instance:
 
 
 class Device:
-    def __init__(self, name, oxide, nets):
+    def __init__(self, name, model, nets):
         self.name = name
-        self.oxide = oxide
+        self.model = model
         self.nets = nets
 
 
@@ -160,13 +174,15 @@ def instance(words, where):
 
 
 def read_netlist(path):
-    """Subcircuits of the schematic netlist, and its global nets."""
+    """Subcircuits of an xschem or Magic netlist, and its global nets."""
     subcircuits = {}
     globals_ = set()
     current = None
     for number, text in cards(path, title=False):
         where = f"{path.name}:{number}"
         head = text.split()[0]
+        if head == ".end":
+            break
         if head == ".subckt":
             if current:
                 raise StressError(f"{where}: .subckt inside {current.name}, nested definitions are not read")
@@ -190,6 +206,12 @@ def read_netlist(path):
             globals_.update(text.split()[1:])
         elif current and head.startswith("x"):
             current.instances.append(instance(split(text, where), where))
+        elif current and head[0] in "rc":
+            # Wire resistance and capacitance from extraction carry no rating.
+            if len(text.split()) < 4:
+                raise StressError(f"{where}: {head} needs two nodes and a value")
+        else:
+            raise StressError(f"{where}: {head} is not read here")
     if current:
         raise StressError(f"{current.where}: {current.name} has no .ends")
     if not subcircuits:
@@ -199,7 +221,7 @@ def read_netlist(path):
         for placed in subcircuit.instances:
             if placed.model in subcircuits:
                 expected = len(subcircuits[placed.model].ports)
-            elif placed.model in THIN or placed.model in THICK:
+            elif placed.model in CHECKS:
                 expected = 4
             else:
                 raise StressError(f"{placed.where}: {placed.name} places {placed.model}, "
@@ -276,7 +298,7 @@ def flatten(subcircuits, globals_, model, path, nets, devices, stack=()):
         if placed.model in subcircuits:
             flatten(subcircuits, globals_, placed.model, name, placed_nets, devices, stack + (model,))
         else:
-            devices.append(Device(name, "thin" if placed.model in THIN else "thick", placed_nets))
+            devices.append(Device(name, placed.model, placed_nets))
 
 
 # RAW FILES
@@ -380,33 +402,53 @@ def difference(vectors, first, second):
     if second == GROUND:
         return vectors[first]
     if first == GROUND:
-        return vectors[second]
+        return list(map(operator.neg, vectors[second]))
     return list(map(operator.sub, vectors[first], vectors[second]))
 
 
-def peak(vectors, first, second):
-    """Largest |V(first) - V(second)| over the plot."""
+def extremes(vectors, first, second):
+    """Highest and lowest V(first) - V(second) over the plot."""
     if first == second:
-        return 0.0
+        return 0.0, 0.0
     values = difference(vectors, first, second)
-    return max(max(values), -min(values))
+    return max(values), min(values)
 
 
-def peak_point(vectors, first, second, voltage):
-    """Index of the first point that reaches the peak."""
+def peak(highest, lowest, sense):
+    if sense > 0:
+        voltage = highest
+    elif sense < 0:
+        voltage = -lowest
+    else:
+        voltage = max(highest, -lowest)
+
+    # A direction the pair never takes counts as 0 V, to avoid a margin above the rating.
+    return max(voltage, 0.0)
+
+
+def peak_point(vectors, first, second, sense):
+    """Index of the first point at the peak."""
     if first == second:
         return 0
     values = difference(vectors, first, second)
-    return next(index for index, value in enumerate(values) if abs(value) == voltage)
+    if sense > 0:
+        stress = values
+    elif sense < 0:
+        stress = list(map(operator.neg, values))
+    else:
+        stress = list(map(abs, values))
+    return stress.index(max(stress))
 
 
 def judge(devices, raws):
     """The least margin of each kind over every device and raw file."""
     pairs = {}
     for device in devices:
-        for margin, rating, first, second in CHECKS[device.oxide]:
-            key = tuple(sorted((device.nets[first], device.nets[second])))
-            pairs.setdefault(key, []).append((margin, rating, device, first, second))
+        for margin, rating, first, second, sense in CHECKS[device.model]:
+            nets = (device.nets[first], device.nets[second])
+            key = tuple(sorted(nets))
+            along = sense if nets == key else -sense
+            pairs.setdefault(key, []).append((margin, rating, device, first, second, along))
     nets = sorted({net for device in devices for net in device.nets if net != GROUND})
 
     worst = {}
@@ -416,15 +458,16 @@ def judge(devices, raws):
         # Only the peak of each pair is taken here. Its time is looked up for a new worst alone, to save a pass.
         found = {}
         for key, checks in pairs.items():
-            voltage = peak(vectors, *key)
-            for margin, rating, device, first, second in checks:
+            highest, lowest = extremes(vectors, *key)
+            for margin, rating, device, first, second, along in checks:
+                voltage = peak(highest, lowest, along)
                 left = rating - voltage
                 if margin not in found or left < found[margin][0]:
-                    found[margin] = (left, voltage, device, first, second, key)
+                    found[margin] = (left, voltage, device, first, second, key, along)
 
-        for margin, (left, voltage, device, first, second, key) in found.items():
+        for margin, (left, voltage, device, first, second, key, along) in found.items():
             if margin not in worst or left < worst[margin]["margin"]:
-                index = peak_point(vectors, *key, voltage)
+                index = peak_point(vectors, *key, along)
                 worst[margin] = {
                     "margin": left, "voltage": voltage, "device": device.name,
                     "pair": f"{TERMINALS[first]} to {TERMINALS[second]}",
@@ -442,9 +485,14 @@ def run(arguments):
     if not folder:
         raise StressError("no run folder, set SIGNOFF_DIR or give --folder")
     folder = Path(folder)
-    netlist = Path(arguments.netlist)
-    if not netlist.is_file():
-        raise StressError(f"{netlist}: no such netlist")
+    if arguments.netlist:
+        netlist = Path(arguments.netlist)
+        if not netlist.is_file():
+            raise StressError(f"{netlist}: no such netlist")
+    else:
+        netlist = folder / "cells.spice"
+        if not netlist.is_file():
+            raise StressError(f"{folder}: no cells.spice in the run folder, and no netlist was given")
     deck = folder / "run.sp"
     if not deck.is_file():
         raise StressError(f"{deck}: no such deck")
@@ -473,7 +521,8 @@ def run(arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="Device terminal stress from the raw files of a signoff run.")
-    parser.add_argument("netlist", help="schematic netlist holding the block and its cells")
+    parser.add_argument("netlist", nargs="?",
+                        help="netlist holding the block and its cells, by default cells.spice in the run folder")
     parser.add_argument("--folder", help="run folder, in place of SIGNOFF_DIR")
     parser.add_argument("--remove", action="store_true", help="delete the raw files once they have been read")
     arguments = parser.parse_args()

@@ -7,6 +7,7 @@ from conftest import CASES, FIGURE, ROOT
 
 SCRIPT = ROOT / "easel" / "stress.py"
 NETLIST = CASES / "stress_pair.spice"
+EXTRACTED = CASES / "stress_extracted.spice"
 
 # Pulsed nets of the stand-in, with vdd held at its level
 PULSES = ("dl", "gl", "dr", "gr", "p", "gp", "td", "tg", "tb")
@@ -22,7 +23,7 @@ def parameters(levels):
     return values
 
 
-def simulate(folder, runs, ascii=()):
+def simulate(folder, runs, ascii=(), sources="stress_pair_sources.spice"):
     """Write run.sp and run it, one transient and raw file for each (name, levels) in runs."""
     title, bench = (CASES / "stress_bench.spice").read_text().split("\n", 1)
     first = parameters(runs[0][1])
@@ -38,7 +39,7 @@ def simulate(folder, runs, ascii=()):
     deck = "\n".join([
         title,
         ".param " + " ".join(f"{key}={value}" for key, value in first.items()),
-        (CASES / "stress_pair_sources.spice").read_text(),
+        (CASES / sources).read_text(),
         bench,
         *control,
     ])
@@ -51,7 +52,7 @@ def simulate(folder, runs, ascii=()):
 
 def stress(folder, netlist=NETLIST, options=(), environment=None):
     """Run the script as signoff does, from the project's root, and split its output."""
-    arguments = ["python3", str(SCRIPT), str(netlist), *options]
+    arguments = ["python3", str(SCRIPT), *([str(netlist)] if netlist else []), *options]
     if environment is None:
         arguments += ["--folder", str(folder)]
     done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True, timeout=30,
@@ -102,6 +103,10 @@ def test_gate_to_drain_counts_as_drain_stress(tmp_path):
 @pytest.mark.parametrize("margin, levels, expected", [
     ("drain", {"dl": (10.52, 1)}, -0.02),
     ("drain", {"dl": (10.48, 1)}, 0.02),
+    ("drain", {"gl": (-10.52, 1)}, -0.02),
+    ("drain", {"gl": (-10.48, 1)}, 0.02),
+    ("drain", {"gp": (10.52, 1)}, -0.02),
+    ("drain", {"gp": (10.48, 1)}, 0.02),
     ("gate", {"vdd": 5.0, "gp": (-0.52, 2)}, -0.02),
     ("gate", {"vdd": 5.0, "gp": (-0.48, 2)}, 0.02),
     ("gate", {"td": (1.97, 1)}, -0.02),
@@ -133,6 +138,65 @@ def test_thick_gate_to_source_is_held_to_5v5(tmp_path):
     assert notes["gate stress"] == "gate stress: x1.xmp gate to source 6.000 V in one.raw at 3.00 ns"
 
 
+# Gate 5.6 V or 5.4 V above one diffusion of the NMOS, or below one of the PMOS, with the other at the gate.
+# The thin-oxide device, idle, holds the gate margin at 1.95 V.
+@pytest.mark.parametrize("volts, expected", [(5.6, -0.1), (5.4, 0.1)])
+@pytest.mark.parametrize("device, pair, levels", [
+    ("xleft.xmn", "gate to drain", lambda volts: {"dl": (-volts, 2)}),
+    ("xleft.xmn", "gate to source", lambda volts: {"gl": (volts, 2), "dl": (volts, 2)}),
+    ("xmp", "gate to drain", lambda volts: {"p": (volts, 2)}),
+    ("xmp", "gate to source", lambda volts: {"vdd": volts}),
+], ids=["nmos drain", "nmos source", "pmos drain", "pmos source"])
+def test_thick_gate_is_held_to_5v5_against_either_diffusion(tmp_path, device, pair, levels, volts, expected):
+    simulate(tmp_path, [("one.raw", levels(volts))])
+    status, figures, notes, _ = stress(tmp_path)
+    assert status == 0
+    assert figures["gate_stress_margin_v"] == pytest.approx(expected, abs=1e-3)
+    assert notes["gate stress"].startswith(f"gate stress: x1.{device} {pair} {volts:.3f} V ")
+
+
+@pytest.mark.parametrize("device, levels", [
+    ("xleft.xmn", {"gl": (-6.0, 2)}),
+    ("xmp", {"gp": (6.0, 2)}),
+], ids=["nmos", "pmos"])
+def test_thick_gate_turned_off_counts_as_drain_stress(tmp_path, device, levels):
+    # Both diffusions 6 V on the off side of the gate, with no voltage between them
+    simulate(tmp_path, [("one.raw", levels)])
+    status, figures, notes, _ = stress(tmp_path)
+    assert status == 0
+    assert figures["gate_stress_margin_v"] == pytest.approx(1.95, abs=1e-3)
+    assert figures["drain_stress_margin_v"] == pytest.approx(4.5, abs=1e-3)
+    assert notes["drain stress"].startswith(f"drain stress: x1.{device} gate to ")
+
+
+@pytest.mark.parametrize("levels", [
+    {"dl": (-5.6, 2)},
+    {"gl": (5.6, 2), "dl": (5.6, 2)},
+    {"gl": (-6.0, 2), "dl": (3.0, 3)},
+    {"dl": (9.0, 2), "gl": (4.0, 3)},
+    {"p": (5.7, 2), "gp": (7.0, 3)},
+    {"vdd": 5.0, "gp": (-0.6, 2), "p": (9.0, 3)},
+], ids=["nmos gate over drain", "nmos gate over source", "nmos gate under", "nmos drain high",
+        "pmos gate under drain", "pmos gate under source"])
+def test_swapped_diffusions_give_the_same_figures(tmp_path, levels):
+    simulate(tmp_path, [("one.raw", levels)])
+    swapped = tmp_path / "swapped.spice"
+    text = NETLIST.read_text()
+    for old, new in [("XMN D G S VSS ", "XMN S G D VSS "), ("XMP P GP VDD VDD ", "XMP VDD GP P VDD ")]:
+        assert old in text
+        text = text.replace(old, new)
+    swapped.write_text(text)
+
+    results = [stress(tmp_path, netlist) for netlist in (NETLIST, swapped)]
+    for status, figures, _, _ in results:
+        assert status == 0
+        assert set(figures) == {"drain_stress_margin_v", "gate_stress_margin_v"}
+    assert results[0][1] == pytest.approx(results[1][1], abs=1e-4)
+    named = [{margin: notes[margin].split()[2] for margin in ("drain stress", "gate stress")}
+             for _, _, notes, _ in results]
+    assert named[0] == named[1]
+
+
 def test_ascii_raw_reads_as_binary(tmp_path):
     levels = {"dl": (9.0, 1), "vdd": 5.0, "gp": (-0.3, 2), "tb": (-1.5, 4)}
     outputs = []
@@ -144,6 +208,55 @@ def test_ascii_raw_reads_as_binary(tmp_path):
         assert status == 0
         outputs.append(output)
     assert outputs[0] == outputs[1]
+
+
+# EXTRACTED NETLIST
+def test_extracted_netlist_is_read_from_the_run_folder(tmp_path):
+    # Magic writes the left NMOS with its diffusions the other way round, so DL at 9.1 V is the one called source.
+    # The right NMOS has its source on the VSS port itself, which the bench grounds.
+    simulate(tmp_path, [("one.raw", {"dl": (9.1, 2), "gr": (5.3, 4), "dr": (0.3, 4)})],
+             sources="stress_extracted_sources.spice")
+    (tmp_path / "cells.spice").write_text(EXTRACTED.read_text())
+    status, figures, notes, _ = stress(tmp_path, None, environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert status == 0
+    assert figures["drain_stress_margin_v"] == pytest.approx(1.4, abs=1e-3)
+    assert figures["gate_stress_margin_v"] == pytest.approx(0.2, abs=1e-3)
+    assert notes["drain stress"].startswith("drain stress: x1.x0 ")
+    assert notes["gate stress"] == "gate stress: x1.x1 gate to source 5.300 V in one.raw at 4.00 ns"
+
+
+@pytest.mark.parametrize("levels", [
+    {"dl": (9.1, 2), "gl": (-0.4, 2)},
+    {"gl": (5.45, 2), "dr": (-2.0, 3), "gr": (-6.5, 3)},
+    {"vdd": 5.0, "gp": (-0.3, 2), "p": (-4.0, 3)},
+    {"td": (1.0, 2), "tg": (-0.5, 2), "tb": (-0.9, 2)},
+], ids=["left", "right", "pmos", "thin"])
+def test_extracted_netlist_agrees_with_the_schematic(tmp_path, levels):
+    figures = {}
+    for form, sources, netlist in [("schematic", "stress_pair_sources.spice", NETLIST),
+                                   ("extracted", "stress_extracted_sources.spice", EXTRACTED)]:
+        folder = tmp_path / form
+        folder.mkdir()
+        simulate(folder, [("one.raw", levels)], sources=sources)
+        status, figures[form], _, _ = stress(folder, netlist)
+        assert status == 0
+    assert figures["extracted"] == pytest.approx(figures["schematic"], abs=1e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Cw1 DL__label1xt1 DR__label3xt2 4.62838e-17", "Dw1 DL__label1xt1 DR__label3xt2 4.62838e-17"),
+    ("Cw1 DL__label1xt1 DR__label3xt2 4.62838e-17", "M1 DL__label1xt1 GL DR__label3xt2 VSS nmos"),
+    ("Rw5 VDD VDD__label5xt2 1.3127", "Rw5 VDD VDD__label5xt2"),
+    ("C0 VDD VSS 1.2e-15", ".param scale=1"),
+    ("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_unknown "),
+    ("X1 DR__label3xt2 gr__a_n589_n5965t8 VSS ", "X1 DR__label3xt2 gr__a_n589_n5965t8 "),
+], ids=["diode", "mosfet", "resistor without value", "dot line", "unknown model", "three nodes"])
+def test_garbled_extracted_netlist_fails(tmp_path, old, new):
+    simulate(tmp_path, [("one.raw", {"dl": (5.0, 1)})], sources="stress_extracted_sources.spice")
+    text = EXTRACTED.read_text()
+    assert old in text
+    (tmp_path / "cells.spice").write_text(text.replace(old, new, 1))
+    assert_failed(stress(tmp_path, None))
 
 
 # CHECKS THAT CANNOT RUN
@@ -201,6 +314,14 @@ def test_garbled_netlist_fails(tmp_path, old, new):
 def test_missing_netlist_fails(tmp_path):
     simulate(tmp_path, [("one.raw", {"dl": (5.0, 1)})])
     assert_failed(stress(tmp_path, tmp_path / "absent.spice"))
+
+
+@pytest.mark.parametrize("environment", [None, "SIGNOFF_DIR"])
+def test_run_folder_without_cells_fails(tmp_path, environment):
+    simulate(tmp_path, [("one.raw", {"dl": (5.0, 1)})])
+    result = stress(tmp_path, None, environment={environment: str(tmp_path)} if environment else None)
+    assert_failed(result)
+    assert "cells.spice" in result[3]
 
 
 def test_net_without_a_vector_fails(tmp_path):
