@@ -15,6 +15,8 @@ PORTS = {
     "hsg_receiver": {"HSG", "SEL", "SELB", "VDDH", "VSSH"},
     "pulldown_pair": {"GS", "GR", "DS", "DR", "VSSL"},
     "pulse_generator": {"VIN", "GS", "GR", "VDDL", "VSSL"},
+    "mux_level_shifter": {"VIN", "VDDL", "VSSL", "VDDH", "VSSH", "HSG", "VOUT",
+                          "VX", "VY", "VA", "VB", "DS", "DR", "NS", "NR", "SEL"},
 }
 
 

@@ -15,8 +15,9 @@ TUB_TO_PULLDOWN = 2.0   # tub n-well to the pulldowns' p+ rings
 PULLDOWN_TO_PULSE = 1.5
 BRIDGE = 1.0            # met1 ties between rings
 
-# Channel tracks from the bottom. VX and VY lie side by side between the two halves' N nets.
-CHANNEL = ["P5", "N5", "VX", "VY", "N10", "P10", "SELB", "SEL"]
+# Channel tracks from the bottom. VX and VY each lie between their own half's switch nodes, five tracks
+# apart, because the latch's flip doubles any capacitance between them.
+CHANNEL = ["P5", "VX", "N5", "SELB", "SEL", "N10", "VY", "P10"]
 PORTS = ["VIN", "VDDL", "VSSL", "VDDH", "VSSH", "HSG", "VOUT"]
 
 # Sizes of the four mirror groups, each its cell's own unless a variant is drawn
