@@ -79,3 +79,9 @@ met3 risers join the nets that both rows share.
 The low-side cells stand on the substrate instead: their NMOS devices in a p+
 ring at VSSL, their PMOS devices in an n-well inside an n+ ring at VDDL, with
 no tub and no thick-oxide marker over the thin-oxide devices.
+
+Each floating-domain generator also draws its cell bare, with the rows, rings
+and tracks but no deep n-well and no tub ring, so that the block
+``mux_level_shifter`` can place all of them in one tub of its own
+(``doc/mux_level_shifter.rst``). The bare cells are not signed off alone. The
+row, ring and tub stacker that both forms use is ``easel/stack.py``.

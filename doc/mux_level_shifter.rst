@@ -18,10 +18,10 @@ receiver turns the sensed gate into full-swing selects with hysteresis
 (``doc/hsg_receiver.rst``).
 
 The schematic is ``xschem/mux_level_shifter.sch``. It places the cells' own
-symbols, and each cell is signed off alone (``doc/cells.rst``). Every figure
-below is a schematic figure. The block has no layout yet, so the rows are held
-on the schematic (the ``ROW/schematic`` items of ``signoff run``) until the
-extracted block exists.
+symbols, and each cell is signed off alone (``doc/cells.rst``). The layout is
+drawn by ``easel/cells/mux_level_shifter.py`` as one flat cell, and every row
+is judged on its extracted netlist (see Layout and Results on the extracted
+block below). The sections on the schematic record how the sizes were set.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -203,6 +203,55 @@ that the generator gives there.
 The pulldowns (W 4, L 0.5), the MUX pair, the output buffer, the receiver and
 the pulse generator keep the sizes of their own notes.
 
+Layout
+------
+
+.. image:: figures/mux_level_shifter.png
+   :width: 100%
+
+The picture is made from the built GDS by ``python
+doc/figures/render_layout.py build/gds/mux_level_shifter.gds
+doc/figures/mux_level_shifter.png`` (KLayout, wells, diffusion, poly and
+metals only).
+
+The block is one flat cell of 111.9 um by 74.7 um (8362.7 um2). The floating
+domain sits in one deep n-well tub of 110.8 um by 47.2 um, closed by an n-well
+ring with n+ taps at VDDH. The floating cells are drawn bare, with their rows
+and rings but without tubs of their own, and stand in three rows inside it:
+
+- Bottom row: the two PMOS mirror groups, the set group on the left and the
+  reset group as its mirror image on the right. Their n-well joins the tub
+  ring's.
+- Middle row: the two NMOS mirror groups, mirrored in the same way, in the
+  isolated p-well with their p+ rings at VSSH.
+- Top row: mux_pair, latch_pair, output_buffer and hsg_receiver, with their
+  PMOS wells on one line, so that a single n-well band joins them to the top
+  of the tub ring.
+
+The pulldown pair stands 2 um below the tub ring's n-well, centred on the
+block's axis, so that DS and DR rise straight into the PMOS diodes as two
+met3 columns that are mirror images (equal length and equal neighbours). The
+pulse generator stands below the pulldowns on the substrate, turned over so
+that its p+ ring at VSSL faces theirs and its n-well at VDDL is more than
+4.5 um from the deep n-well (nwell.7 in Magic's rules). The thick-oxide marker
+covers the tub and the pulldowns and leaves the pulse generator thin.
+
+Wires between the floating cells run in a channel between the middle and top
+rows: eight met4 tracks at a 0.8 um pitch, reached by met3 columns. The
+columns of the two halves stand at mirror positions. VX and VY each lie
+between their own half's switch nodes (P5 and N5 around VX, N10 and P10
+around VY), five tracks apart, and span the same length. With them side by
+side they had 18.6 fF between them and delay_rise was 0.11 ns longer at
+ss_hot, because the latch's flip doubles that capacitance. VDDH and VSSH join
+the rings by met1 ties, and the tub ring carries VDDH round the domain.
+
+Every port is a pin in the top cell (VIN, VDDL and VSSL on the pulse
+generator, VDDH on the tub ring, VSSH on a p+ ring, HSG and VOUT on their
+cells' risers). VX, VY, SEL, VA, VB, DS, DR, NS and NR carry text labels.
+The block passes both DRC decks, LVS and extraction in ``signoff run
+signoff/level_shifter.toml``, and our guard-ring check finds 338 transistors
+in their rings and one tub (``make check-guard-rings``).
+
 Benches
 -------
 
@@ -381,6 +430,283 @@ operating point fails the run, figures just past each limit read as past it,
 and a shifter without SEL, DS or NS fails. It also holds the junction copies
 to the mirror diode's size and checks the forward charge against the diode
 equation. ``tests/test_stress.py`` covers the post script.
+
+Results on the extracted block
+------------------------------
+
+Every figure of this section comes from one ``signoff run
+signoff/level_shifter.toml`` on 2026-12-22, on Magic's extraction of the block
+with wire capacitance and no wire resistance (``parasitics = "c"``, see Wire
+resistance below). Every binding row is met at every corner.
+
+.. list-table:: Transfer (ns, and pJ for the energy stretch row)
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12
+
+   * - corner
+     - rise, VSSH 0
+     - rise, VSSH 5
+     - fall, VSSH 0
+     - fall, VSSH 5
+     - energy, VSSH 0
+     - energy, VSSH 5
+   * - tt
+     - 1.676
+     - 0.937
+     - 0.909
+     - 0.682
+     - 22.4
+     - 27.7
+   * - ss_hot
+     - 2.337
+     - 1.353
+     - 1.368
+     - 1.007
+     - 15.7
+     - 20.6
+   * - ff_cold
+     - 1.380
+     - 0.743
+     - 0.684
+     - 0.514
+     - 36.0
+     - 41.2
+   * - sf_hot
+     - 1.878
+     - 1.140
+     - 1.109
+     - 0.850
+     - 18.3
+     - 23.5
+   * - fs_cold
+     - 1.579
+     - 0.826
+     - 0.794
+     - 0.573
+     - 31.2
+     - 36.5
+   * - ss_hot_hv
+     - 2.291
+     - 1.216
+     - 1.359
+     - 0.912
+     - 27.0
+     - 34.5
+   * - ss_cold_hv
+     - 1.898
+     - 1.015
+     - 1.169
+     - 0.807
+     - 28.5
+     - 35.9
+
+The worst delay is the rising edge inside the select's release window at
+ss_hot with VSSH at 0, 2.337 ns against the 2.5 ns row. The extracted pulses
+are 0.40 to 0.97 ns long (``doc/pulse_generator.rst``), against 0.15 to
+0.35 ns on the schematic, so the energy grew to 15.7 to 41.2 pJ and the
+stretch row stays missed by 3 to 8 times.
+
+.. list-table:: CMTI at 50 V/ns, plateau 1.5 V (margins in V, delays in ns)
+   :header-rows: 1
+   :widths: 14 9 9 9 9 9 9 10 10
+
+   * - corner
+     - high rise
+     - high fall
+     - low rise
+     - low fall
+     - both fired
+     - select late
+     - rise after slew
+     - fall after slew
+   * - tt
+     - 2.498
+     - 2.498
+     - 2.498
+     - 2.499
+     - 2.498
+     - 2.496
+     - 1.542
+     - 0.993
+   * - ss_hot
+     - 2.235
+     - 2.247
+     - 2.248
+     - 2.248
+     - 2.248
+     - 2.244
+     - 2.275
+     - 1.482
+   * - ff_cold
+     - 2.749
+     - 2.749
+     - 2.748
+     - 2.749
+     - 2.748
+     - 2.746
+     - 1.215
+     - 0.738
+   * - sf_hot
+     - 2.246
+     - 2.247
+     - 2.248
+     - 2.248
+     - 2.248
+     - 2.245
+     - 1.803
+     - 1.170
+   * - fs_cold
+     - 2.749
+     - 2.749
+     - 2.748
+     - 2.749
+     - 2.748
+     - 2.746
+     - 1.463
+     - 0.868
+   * - ss_hot_hv
+     - 2.745
+     - 2.748
+     - 2.747
+     - 2.748
+     - 2.747
+     - 2.743
+     - 2.190
+     - 1.457
+   * - ss_cold_hv
+     - 2.749
+     - 2.748
+     - 2.748
+     - 2.749
+     - 2.748
+     - 2.747
+     - 1.761
+     - 1.257
+
+The margins sit within 15 mV of vfloat / 2, so VOUT barely moves through any
+slew, as on the schematic. At 200 V/ns (stretch rows) the least margin is
+2.230 V (high rise, ss_hot). Over the 40 mismatch samples at tt the four
+margins stay between 2.4977 and 2.4987 V, with a spread of at most 0.3 mV
+between the least and the greatest sample of a row.
+
+.. list-table:: Stress and interface (V)
+   :header-rows: 1
+   :widths: 16 14 14 18
+
+   * - corner
+     - drain stress
+     - gate stress
+     - drain above VDDH
+   * - tt
+     - 0.951
+     - -0.118
+     - -0.027
+   * - ss_hot
+     - 1.421
+     - 0.147
+     - 0.008
+   * - ff_cold
+     - 0.560
+     - -0.588
+     - -0.140
+   * - sf_hot
+     - 1.618
+     - 0.173
+     - -0.218
+   * - fs_cold
+     - 0.505
+     - -0.604
+     - -0.058
+   * - ss_hot_hv
+     - 0.456
+     - -0.638
+     - -0.033
+   * - ss_cold_hv
+     - 0.645
+     - -0.614
+     - -0.253
+
+The drain stress row is held by the set pulldown MS, whose drain sits at VDDH
+less the diode's Vsg while VSSH is parked at 5 V (10.04 V at ss_hot_hv). The
+gate stress stretch row is missed where vfloat is 5 V or more, through the
+receiver's MN2, whose gate N1 overshoots VDDH as HSG rises (6.14 V gate to
+source at ss_hot_hv), as on the schematic. The thin-oxide gate drivers of the
+pulse generator reach 2.01 V at fs_cold through their own capacitance
+(``doc/pulse_generator.rst``), above the 1.95 V rating, but the receiver's
+figure is the worse one and is the one printed. The stress rule reads a thick
+device by polarity on both diffusions, because Magic lists the two diffusions
+of a symmetric device in either order.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The plan extracts the block with wire resistance. With ``parasitics = "rc"``
+Magic gives 23,796 resistors, of which 12,318 sit on VSSH among 532 nodes and
+7,265 on VDDH. They mesh the isolated p-well, the n-well and the ring taps,
+and the matrix is so dense that one cmti run took 17 min 12 s on one thread
+at ss_hot (``signoff sim ... cmti --corner ss_hot -j 1``, 2026-12-22, on the
+layout before VX and VY were moved apart), against about 47 s with ``"c"``.
+The 68 transfer and cmti runs of the block's rows cannot fit CI's 60 minutes
+that way, so the block is signed off on ``"c"`` and the item stays open in
+``signoff/pending``. Cutting the resistors above 10 kohm from a copy halved the
+time and no more, and ngspice's KLU solver did not finish one history in
+five minutes.
+
+We ran the worst corner on the extraction with wire resistance as a study,
+with ``build/rc_study.toml``, a copy of the configuration made by ``sed
+'s/^parasitics = "c"$/parasitics = "rc"/' signoff/level_shifter.toml`` (``signoff sim build/rc_study.toml cmti --corner ss_hot -j 1 --samples 0
+--at slew=50 --at plateau=1.5`` and the same for transfer at VSSH 0, on
+2026-12-22, on the final layout). The cmti run took 21 min 48 s and the
+transfer run 14 min 32 s, while other runs shared the machine.
+
+.. list-table:: ss_hot, with and without wire resistance
+   :header-rows: 1
+   :widths: 40 16 16
+
+   * - figure
+     - c
+     - rc
+   * - delay_rise, VSSH 0 (ns)
+     - 2.337
+     - 2.469
+   * - delay_fall, VSSH 0 (ns)
+     - 1.368
+     - 1.441
+   * - cmti_high_rise (V)
+     - 2.235
+     - 1.710
+   * - cmti_high_fall (V)
+     - 2.247
+     - 2.248
+   * - cmti_low_rise (V)
+     - 2.248
+     - 2.138
+   * - cmti_low_fall (V)
+     - 2.248
+     - 2.130
+   * - cmti_high_rise_select_late (V)
+     - 2.244
+     - 1.718
+   * - delay_rise_after_slew (ns)
+     - 2.275
+     - 2.384
+   * - delay_fall_after_slew (ns)
+     - 1.482
+     - 1.554
+   * - drain above VDDH (V)
+     - 0.008
+     - 0.268
+
+Every row still holds with wire resistance, but two figures move enough to
+matter. delay_rise keeps only 31 ps to its limit. The margins with the
+output high and VSSH rising drop by 0.5 V, because VOUT dips exactly during
+the 100 ps slew (to 4.0 V at 12.1 ns in high_rise_rest). The slew drives the
+tub's capacitance to the substrate from VDDH, and with the domain's supplies
+fed only through 0.29 um ring straps and the wells, the local VDDH of the
+output buffer lags the port. Wider VDDH and VSSH straps over the tub should
+make the dip smaller, but that has not been tried. The extraction without
+wire resistance cannot show the dip, so the figures with rc are the ones to
+trust at ss_hot.
 
 Results on the schematic
 ------------------------
@@ -830,14 +1156,12 @@ figures were made for.
 Extracted estimate
 ~~~~~~~~~~~~~~~~~~
 
-The block has no layout. A scratch netlist that replaced every cell
-subcircuit of the block with the cell's own extracted netlist from ``signoff
-run`` (cell parasitics, no wires between cells) ran one cmti deck in 38.1 s at
-tt and 39.1 s at ss_hot on one thread, against 7.4 s on the schematic. Its
-margins stayed within 10 mV of the schematic's, but the delays after a slew
-grew to 1.37 and 0.98 ns at tt and 2.03 and 1.46 ns at ss_hot, so
-delay_rise_after_slew keeps only 0.47 ns to its limit before the wires are
-added.
+Before the block was laid out, a scratch netlist that replaced every cell
+subcircuit with the cell's own extracted netlist (cell parasitics, no wires
+between cells) gave delays after a slew of 2.03 and 1.46 ns at ss_hot. The
+laid-out block gives 2.275 and 1.482 ns there (Results on the extracted block
+above), so the wires between the cells added 0.25 ns to the rising edge and
+almost nothing to the falling one.
 
 Energy
 ------
@@ -868,13 +1192,13 @@ agrees within 0.1 %.
 Open
 ----
 
-- Every row is held on the schematic only. The delay, CMTI and drain stress
-  rows stay in ``signoff/pending`` until the block is laid out and extracted.
-- The schematic's CMTI margins rest on a drain node with no wire. The
-  interface wires must stay within about 2 fF each (see the sensitivity
-  above).
-- The energy stretch row is missed at every corner (6.8 to 20.9 pJ).
+- The block is signed off on the extraction without wire resistance, because
+  the one with it cannot be simulated within CI's time (Wire resistance
+  above). ``release1:view:rc_extraction`` in ``signoff/pending`` holds this.
+- The energy stretch row is missed at every corner (15.7 to 41.2 pJ).
 - The gate stress stretch row is missed at five corners, through the
-  receiver's N1 overshoot and the 5.5 V supply itself.
-- The flip margin on the schematic's pulses is 1.04 to 1.50 by the ideal-pulse
-  measure.
+  receiver's N1 overshoot and the 5.5 V supply itself, and the pulse
+  generator's gate drivers reach 2.01 V at fs_cold against their 1.95 V
+  rating.
+- delay_rise keeps 0.16 ns to its limit at ss_hot, and the extraction with
+  wire resistance reads it longer (Wire resistance above).

@@ -4,7 +4,7 @@ EASEL is a Python library that draws SKY130 analog layout with `klayout.db`. It 
 
 Release 1 proves the library on a dynamic MUX-driven pulse-triggered level shifter, which moves an edge from a 1.8 V low-side domain into a 5 V floating domain. A plain PTAC shifter is drawn from the same cells for comparison. Release 2 adds a low-noise, fully differential folded-cascode OTA.
 
-Schematics and testbenches are drawn in xschem and netlisted by xschem. The layout generator never writes a netlist, so LVS compares two independent views. The block schematic places the cells' own symbols (xschem/*.sym), and its netlist holds their subcircuits. Until the block is laid out, `signoff run` holds it to its rows on the schematic.
+Schematics and testbenches are drawn in xschem and netlisted by xschem. The layout generator never writes a netlist, so LVS compares two independent views. The block schematic places the cells' own symbols (xschem/*.sym), and its netlist holds their subcircuits. The block layout places the cells' bare forms in one tub, and `signoff run` holds the block to its rows on its extracted netlist.
 
 ## Building and checking
 
@@ -57,12 +57,12 @@ xschem stops without writing a netlist when `$HOME/.xschem` is missing, so that 
 
 | folder | contents |
 |---|---|
-| easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs, routing, the guard-ring check, and the device-stress script that the cmti bench runs after each run (`easel/stress.py`, standard library only, run by `python3`) |
-| easel/cells/ | the cell generators, which write build/gds/CELL.gds |
+| easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs, the row, ring and tub stacker, routing, the guard-ring check, and the device-stress script that the cmti bench runs after each run (`easel/stress.py`, standard library only, run by `python3`) |
+| easel/cells/ | the cell generators and the block generator (mux_level_shifter), which write build/gds/CELL.gds |
 | xschem/ | schematics and symbols of every cell, the block schematic mux_level_shifter.sch, and the testbenches |
 | signoff/ | the sign-off configuration, the specification and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design notes: the cells, the HSG receiver, the pulse generator, the MUX shifter's datasheet, the CI time table and the design-review table |
+| doc/ | design notes: the cells, the HSG receiver, the pulse generator, the MUX shifter's datasheet, the doubling table, the CI time table and the design-review table |
 | doc/figures/ | pictures for the notes, and `render_layout.py`, which draws a cell's layout to a PNG (`python doc/figures/render_layout.py build/gds/CELL.gds doc/figures/CELL.png [--width PIXELS]`) |
 | build/ | everything that is generated (not committed) |
 
