@@ -162,6 +162,22 @@ def test_shifter_that_never_follows_fails(run):
     assert "did not follow the VIN pulse" in result[2]
 
 
+# A pulse followed too slowly leaves VOUT on the wrong side when the slew begins.
+@pytest.mark.parametrize("shifter, upset", [
+    ("late_rise_cmti_shifter.spice", {"high_rise_after", "high_fall_after", "select_late_after"}),
+    ("late_fall_cmti_shifter.spice", {"low_rise_after", "low_fall_after"}),
+])
+def test_output_not_back_by_the_slew_reads_as_an_upset(run, shifter, upset):
+    status, figures, log = run(shifter)
+    assert status == 0
+    for history, margin in margins(figures).items():
+        if history in upset:
+            assert margin < 0, history
+            assert f"{history}: VOUT is not back in its state" in log
+        elif history in HISTORIES and not history.endswith("window"):
+            assert margin > 0, history
+
+
 def test_edge_unfollowed_after_the_slew_reads_as_the_rest_of_the_run(run):
     status, figures, _ = run("deaf_cmti_shifter.spice")
     assert status == 0

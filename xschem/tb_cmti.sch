@@ -153,7 +153,8 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
     quit 1
   end
 
-  * THE PULSE FLIPPED VOUT BOTH WAYS
+  * THE PULSE FLIPPED VOUT
+  * A VOUT that is not back in its state when the slew begins is an upset, and its margin reads negative.
   if pulse eq 1
     let unfollowed = 1
     if state eq 1
@@ -163,15 +164,14 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
       meas tran peak max output from=3n to=$&slew_begin
       let unfollowed = peak lt half
     end
-    meas tran back find output at=$&slew_begin
-    if state eq 1
-      let unfollowed = unfollowed + (back lt half)
-    else
-      let unfollowed = unfollowed + (back gt half)
-    end
     if unfollowed
       echo cmti bench: VOUT did not follow the VIN pulse before $names[$case]
       quit 1
+    end
+    meas tran back find output at=$&slew_begin
+    let behind = (state eq 1) * (back lt half) + (state eq 0) * (back gt half)
+    if behind
+      echo $names[$case]: VOUT is not back in its state when the slew begins
     end
   end
 
