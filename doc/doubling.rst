@@ -148,3 +148,16 @@ The ``doubled_mirror`` fault of ``signoff/level_shifter.toml`` applies
 ``tests/faults/doubled_mirror.patch``, which doubles NM8 in the generator and
 adds the parallel device to the block schematic, and it expects
 ``cmti_high_rise`` to fail.
+
+We ran ``signoff run signoff/level_shifter.toml --only faults -j 3`` once on
+2026-12-22. In the faulted copy, ``cmti_high_rise`` ended as an error after
+108 s, with no value from any of the 7 runs. Five of them stopped in the deck
+as described above, and the ff_cold and fs_cold runs lost their values to the
+post script. signoff then started its clean reference run of the whole
+specification on one core, and we stopped it after about 12 minutes, in the
+transfer runs, so the run gave no verdict on the fault.
+
+The fault cannot be counted as caught yet, for two reasons. The post script
+also fails on the clean block, so the clean row has no value either. The deck
+also reports this failure by stopping ngspice with exit code 1, which signoff
+counts as an error and not as a failed margin.
