@@ -121,9 +121,8 @@ for high_rise_select_late and 2.748 V or more for the other four rows.
 Of the variants that ran at every corner, NM9 comes closest to failing, with
 1.472 V on high_rise_select_late, and PM8 follows with 1.605 V on high_rise.
 Only the two rows with the output high and VSSH rising move by more than
-2 mV. The reset copies
-(PM8 and PM9 on VX, NM8 and NM9 on VY) are the devices that pull toward the
-other state there, and all four lower the margin. PM3 and NM3 raise the
+2 mV. The reset copies (PM8 and PM9 on VX, NM8 and NM9 on VY) are the devices
+that pull toward the other state there, and all four lower the margin. PM3 and NM3 raise the
 high_rise margin slightly.
 
 Why NM8 fails
@@ -133,12 +132,12 @@ In ``high_rise_after`` the output is high, VIN is low from 4 to 9 ns, and the
 slew starts at 12 ns. The reset NMOS diode node does not return to rest after
 the reset pulse. At tt, NR - VSSH is still 0.87 V at 9 ns against 0.33 V at
 rest, and it rises to 1.2 V in the nanosecond after the set edge. NM8
-therefore still sinks current from VY while
-the set copies lift it, and the doubled device sinks twice as much. VOUT then
+therefore still sinks current from VY while the set copies lift it, and the
+doubled device sinks twice as much. VOUT then
 crosses vfloat / 2 at 12.0 ns against 10.85 ns in the unchanged block, which is
 after the slew has begun, and the deck's check that the pulse has flipped the
-output back fails. These tt figures come from the tt deck of each run above,
-rerun alone in ngspice on 2026-12-22 with its case list cut to
+output back fails. These tt figures come from the tt decks of the NM8 and baseline runs above,
+each rerun alone in ngspice on 2026-12-22 with its case list cut to
 ``high_rise_after`` and the waveforms written out.
 
 Fault
