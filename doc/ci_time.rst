@@ -55,13 +55,38 @@ cmti bench at one slew rate shares one run, so the select-late row carries no
 ``hsg_rise`` in its ``at`` table (the deck's default is the row's 1 V/ns) and
 adds no runs.
 
-The extracted block is not laid out yet. As a stand-in we ran the cmti deck on
-a scratch netlist whose cell subcircuits were the cells' own extracted
-netlists from ``signoff run`` (cell parasitics, no wires between the cells):
-38.1 s at tt and 39.1 s at ss_hot on one thread, 5.2 times the schematic's
-7.4 s in the same scratch runner. The cmti deck's short form (``tran 50p 33n``
-per history) took 7.1 s against 43.6 s with a 5 ps step on the schematic, with
-the same figures to 1 mV and 6 ps (``doc/mux_level_shifter.rst``).
+The block is now laid out, and its transfer and cmti rows run on its
+extracted netlist. The transfer bench now steps at most 20 ps (``tran 5p 100n
+0 20p``), which gave every delay of the extracted ss_hot run within 2 ps of
+the 5 ps ceiling it had before, in 40 s against 119 s (ngspice on copies of
+the run deck, 2026-12-22). The cmti deck kept its 50 ps step, because a 100
+or 500 ps ceiling moved delay_rise_after_slew by 27 or 35 ps at ss_hot.
+
+.. list-table:: One extracted cmti run at ss_hot, one thread
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - extraction
+     - time
+     - run
+   * - C, no wire resistance (signed off)
+     - 45.7 s
+     - the run deck of ``signoff sim ... cmti --corner ss_hot``, rerun with
+       ngspice while two other decks ran
+   * - RC, first layout
+     - 17 min 12 s
+     - ``signoff sim signoff/level_shifter.toml cmti --corner ss_hot -j 1``
+       with ``parasitics = "rc"``, with little else on the machine
+   * - RC, final layout
+     - 21 min 48 s
+     - the same with ``build/rc_study.toml``, while six other runs shared
+       the machine
+
+The RC netlist holds 23,796 resistors, most of them in dense meshes on the
+supplies and wells, and the solver's time per step grows with them. At 17
+minutes a run, the block's 68 transfer and cmti runs and the fault's 7 would
+take over 10 hours on 2 cores, so the block is signed off on the C extraction
+and ``release1:view:rc_extraction`` stays open (``doc/mux_level_shifter.rst``).
 
 Steps
 -----

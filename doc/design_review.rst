@@ -9,11 +9,11 @@ covers it. Findings made by more than one reading are merged, and the severity
 is as the readings judged it. The figures in the first table come from quick
 device-level ngspice runs, with no layout and no extraction.
 
-The library primitives, every cell and the block's schematic
-(``xschem/mux_level_shifter.sch``) with its transfer and cmti benches exist so
-far. The block has no layout yet, so its rows are held on the schematic. A row
-whose covering bench, row or run does not exist yet says so, and names what
-will cover it.
+The library primitives, every cell, the block's schematic
+(``xschem/mux_level_shifter.sch``) and its layout, with the transfer and cmti
+benches, exist so far, and the block's rows are judged on its extracted
+netlist. A row whose covering bench, row or run does not exist yet says so,
+and names what will cover it.
 
 Findings
 --------
@@ -45,8 +45,7 @@ Findings
        The cmti bench (``xschem/tb_cmti.sch``) holds HSG at the plateau
        through the turn-on and turn-off slews and drives it from the delayed
        state otherwise. The cmti_high_rise and cmti_low_fall rows run on the
-       schematic in ``signoff run``, and after extraction once the block is
-       laid out.
+       extracted block in ``signoff run``.
    * - DR-2
      - The latch was sized small to catch the doubled-mirror fault
      - The plan made the latch as small as the CMTI rows allow so that the
@@ -55,8 +54,9 @@ Findings
      - serious
      - The latch is sized for the rows with margin and for least energy, and
        the fault is planted as it comes.
-     - Not built yet: the sizing record in ``doc/`` and the doubled-mirror
-       fault entry or its listed miss.
+     - The sizing record in ``doc/mux_level_shifter.rst`` and the
+       doubled_mirror ``[[fault]]``, which is caught by cmti_high_rise
+       (``doc/doubling.rst``).
    * - DR-3
      - Doubling a mirror does not double the injection
      - In the weak case at tt, doubling PM3 from W 10 to W 20 lowered the VY
@@ -68,8 +68,9 @@ Findings
        before the fault is written, and the device and row are taken from
        that table (NM8 against cmti_high_rise first). If none fails, the fault
        stays as a listed miss with its margins.
-     - Not built yet: the doubling table in ``doc/`` and the ``[[fault]]``
-       entry.
+     - The doubling table in ``doc/doubling.rst``. NM8 doubled fails
+       cmti_high_rise at three corners, and the doubled_mirror ``[[fault]]``
+       plants it and is caught in ``signoff run``.
    * - DR-4
      - The noise model was C times dv/dt per mirror copy
      - The drain node is about 6 fF, and the 5 V step divides with the mirror
@@ -108,7 +109,10 @@ Findings
      - serious
      - VX, VY, VA, VB, the pulldown drains and the NMOS diode nodes carry
        text labels in the top cell.
-     - Not built yet: the doubled-mirror ``[[fault]]`` run.
+     - The doubled_mirror ``[[fault]]`` run of ``signoff run``, which reads
+       VOUT, VX, VY, SEL, DS, DR, NS and NR in the faulted copy, and
+       ``tests/test_block.py``, which finds each inner label on its metal and
+       not on a pin.
    * - DR-7
      - The pulldown drain forward-biases into the n-well on a falling slew
      - At tt on a falling slew the drain rose 0.76 V above VDDH at 50 and
@@ -167,8 +171,9 @@ Findings
        measured time leaves room, and the first whole-block issue measures
        one extracted run and every CI step.
      - The CI time table in ``doc/ci_time.rst``, with the run count taken
-       from the configuration. One extracted run is not timed yet, because
-       the block has no layout.
+       from the configuration, one extracted cmti run timed on one thread at
+       ss_hot with and without wire resistance, and every CI step timed on
+       8 and 2 cores.
    * - DR-11
      - Dummies next to a drain are not shorted
      - In the pattern "DABBAD" the diffusion next to each dummy is the drain
@@ -337,4 +342,4 @@ fixes are in ``doc/mux_level_shifter.rst``.
        ``signoff/level_shifter.toml``. The run count is taken from the
        configuration.
      - ``signoff/level_shifter.toml`` and the CI time table in
-       ``doc/ci_time.rst``. The extracted cmti run is not timed yet.
+       ``doc/ci_time.rst``, with the extracted cmti run timed on one thread.

@@ -148,15 +148,15 @@ The ``doubled_mirror`` fault of ``signoff/level_shifter.toml`` applies
 adds the parallel device to the block schematic, and it expects
 ``cmti_high_rise`` to fail.
 
-We ran ``signoff run signoff/level_shifter.toml --only faults -j 3`` once on
-2026-12-22. In the faulted copy, ``cmti_high_rise`` ended as an error after
-108 s, with no value from any of the 7 runs. Five of them stopped in the deck
-as described above, and the ff_cold and fs_cold runs lost their values to the
-post script. signoff then started its clean reference run of the whole
-specification on one core, and we stopped it after about 12 minutes, in the
-transfer runs, so the run gave no verdict on the fault.
-
-The fault cannot be counted as caught yet, for two reasons. The post script
-also fails on the clean block, so the clean row has no value either. The deck
-also reports this failure by stopping ngspice with exit code 1, which signoff
-counts as an error and not as a failed margin.
+The first faults run on 2026-12-22 gave no verdict. The deck then stopped
+ngspice with exit code 1 when VOUT was not back in its state before the slew,
+which signoff counts as an error and not as a failed margin, and the post
+script could not yet read the extracted waveforms. Both were mended. The deck
+now prints the history's margin, which reads negative when VOUT is still on
+the wrong side of vfloat / 2 as the slew begins, because that is an upset by
+the row's own definition. With that, the whole CI run on a fresh clone
+(``bash .ci/run`` on 2026-12-22, eight cores) reported ``faults 2 of 2 items
+passed``, so the doubled NM8 is caught by ``cmti_high_rise``. signoff gave
+-2.700 V at ss_hot_hv, with three of the seven corners below zero and the
+least of the others at 2.747 V. At those three corners VOUT is still low when
+the slew begins in high_rise_after.

@@ -380,12 +380,15 @@ histories), ``margin_low_rise_both_fired_v`` is low_rise_after alone, and
 ``margin_high_rise_select_late_v`` is the worse of the two select-late
 histories. The two delays run from VIN at vdd / 2 to VOUT - VSSH at vfloat /
 2. The deck fails the run when a history does not start in its state, when
-VOUT did not follow the VIN pulse both ways, when SEL cannot be read, or when
+VOUT did not follow the VIN pulse at all, when SEL cannot be read, or when
 a diode of an idle history has moved more than 20 mV from its operating point
 where the history starts (the slew, or 8 ns before it for the select-late and
 window histories). It prints each idle diode's Vsg, and each NMOS diode's
 Vgs, there. An output that never follows the edge after a slew is given the
-rest of the run (15.85 ns) as its delay, which reads past the limit.
+rest of the run (15.85 ns) as its delay, which reads past the limit. A VOUT
+that followed the pulse but is not back in its state when the slew begins is
+an upset, and its margin reads negative. This is how the doubled NM8 of
+``doc/doubling.rst`` fails cmti_high_rise.
 
 ``interface_excursion_v`` is the largest rise of DS or DR above VDDH over all
 histories. The devices of a layout's netlist cannot be named, so the bench
@@ -396,11 +399,14 @@ current over each slew window. ``forward_charge_fc`` is the largest sum of the
 two over the histories.
 
 Each history's waveforms are written to ``cmti_NAME.raw``. The bench's post
-script, ``easel/stress.py``, reads them with the schematic netlist and prints
-``drain_stress_margin_v`` (10.5 V less the worst thick-oxide drain-to-source or
-gate-to-drain voltage) and ``gate_stress_margin_v`` (the lesser of 5.5 V less
-the worst thick-oxide gate-to-source voltage and 1.95 V less the worst
-thin-oxide voltage between any two terminals), each with the device, the pair,
+script, ``easel/stress.py``, reads them with the netlist that was simulated
+(``cells.spice`` of the run, schematic or extracted) and prints
+``drain_stress_margin_v`` (10.5 V less the worst thick-oxide drain-to-source
+voltage, or the worst voltage of either diffusion past the gate in the
+device's off direction) and ``gate_stress_margin_v`` (the lesser of 5.5 V
+less the worst gate-to-diffusion voltage of a thick-oxide device in its on
+direction and 1.95 V less the worst thin-oxide voltage between any two
+terminals), each with the device, the pair,
 the history and the time. It deletes the raw files once it has read them.
 These ratings are the specification's. The kit's documentation (SkyWater
 SKY130 PDK documentation, "Device Details", the 5.0V/10.5V and 1.8V NMOS and
