@@ -15,30 +15,30 @@ on the width of the copy.
 Method
 ------
 
-Every variant was built in its own scratch copy of the tree and simulated on
+Every variant was built in its own scratch copy of the tree at the commit
+that planted the fault, with ``make all``, checked with ``signoff run
+signoff/level_shifter.toml --only lvs`` (all nine passed) and simulated on
 the extracted block (C parasitics, as the configuration sets) at the seven
 corners with::
 
    signoff sim signoff/level_shifter.toml cmti -j 3 --samples 0 --at slew=50 --at plateau=1.5
 
-on 2026-12-22. The unchanged block was run the same way as the baseline. The
-bench's post script (``easel/stress.py``) exited with an error in every run that
-ngspice finished, because it finds no vector for x1.xbuffer.xb and 13 other nets
-in the extracted waveforms, and signoff therefore printed no row values. The
-margins below were read from the ``margin_*_v`` lines of each run's log, which
-the deck prints before the post script runs.
+on 2026-12-22. The unchanged block was run the same way as the baseline, and
+it gave the same figures as the ``signoff run`` of the datasheet. A first
+pass of the table, on the layout before VX and VY were moved apart in the
+channel, found the same device and row.
 
 A margin is the closest approach of VOUT - VSSH to vfloat / 2, so a clean
-output shows about 2.25 V at the 4.5 V corners and 2.75 V at the 5.5 V corners.
-Each cell gives the worst margin over the seven corners in V and the corner
-that set it.
+output shows about 2.25 V at the 4.5 V corners and 2.75 V at the 5.5 V
+corners. Each cell gives the worst margin over the seven corners and the
+corner that set it.
 
 Results
 -------
 
 .. list-table:: Worst CMTI margin over seven corners at 50 V/ns, plateau 1.5 V (V)
    :header-rows: 1
-   :widths: 13 15 15 15 14 14 14
+   :widths: 10 16 14 14 14 16 16
 
    * - doubled
      - high_rise
@@ -48,12 +48,12 @@ Results
      - low_rise_both_fired
      - high_rise_select_late
    * - none
-     - 2.218 (ss_hot)
+     - 2.235 (ss_hot)
      - 2.247 (ss_hot)
-     - 2.248 (sf_hot)
      - 2.248 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.241 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.244 (ss_hot)
    * - PM3
      - 2.247 (ss_hot)
      - 2.248 (ss_hot)
@@ -62,68 +62,63 @@ Results
      - 2.248 (ss_hot)
      - 2.245 (ss_hot)
    * - PM4
-     - 2.232 (ss_hot)
+     - 2.240 (ss_hot)
+     - 2.247 (ss_hot)
      - 2.248 (ss_hot)
-     - 2.248 (sf_hot)
      - 2.248 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.243 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.244 (ss_hot)
    * - NM3
      - 2.246 (ss_hot)
+     - 2.247 (ss_hot)
      - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.244 (ss_hot)
+   * - NM4
+     - 2.203 (ss_hot)
+     - 2.247 (ss_hot)
      - 2.248 (sf_hot)
      - 2.248 (ss_hot)
      - 2.248 (sf_hot)
      - 2.243 (ss_hot)
-   * - NM4
-     - 2.154 (ss_hot)
-     - 2.247 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.248 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.242 (ss_hot)
    * - PM8
-     - 1.605 (ss_hot)
-     - 2.247 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.248 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.006 (ss_hot)
-   * - PM9
-     - 2.161 (ss_hot)
-     - 2.247 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.248 (ss_hot)
-     - 2.248 (sf_hot)
-     - 2.177 (ss_hot)
-   * - NM8
-     - fails
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-   * - NM9
-     - 1.861 (ss_hot)
+     - 1.999 (ss_hot)
      - 2.246 (ss_hot)
-     - 2.248 (sf_hot)
      - 2.248 (ss_hot)
-     - 2.248 (sf_hot)
-     - 1.472 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.170 (ss_hot)
+   * - PM9
+     - 2.209 (ss_hot)
+     - 2.247 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.217 (ss_hot)
+   * - NM8
+     - -2.700 (ss_hot_hv), 3 corners below 0
+     - 2.044 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - -2.677 (ss_hot_hv), 4 corners below 0
+   * - NM9
+     - 2.070 (ss_hot)
+     - 2.246 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 2.248 (ss_hot)
+     - 1.853 (ss_hot)
 
-Doubling NM8 fails ``cmti_high_rise``. At tt, ss_hot, sf_hot, ss_hot_hv and
-ss_cold_hv the deck stops at its second history (``high_rise_after``) with
-"VOUT did not follow the VIN pulse before high_rise_after", ngspice exits
-with 1, and those runs give no value for any row. The two corners that ran,
-ff_cold and fs_cold, gave 2.684 V (fs_cold) for high_rise, 2.691 V (fs_cold)
-for high_rise_select_late and 2.748 V or more for the other four rows.
-
-Of the variants that ran at every corner, NM9 comes closest to failing, with
-1.472 V on high_rise_select_late, and PM8 follows with 1.605 V on high_rise.
-Only the two rows with the output high and VSSH rising move by more than
-2 mV. The reset copies (PM8 and PM9 on VX, NM8 and NM9 on VY) are the devices
-that pull toward the other state there, and all four lower the margin. PM3 and NM3 raise the
-high_rise margin slightly.
+Doubling NM8 fails ``cmti_high_rise`` at three corners and
+``cmti_high_rise_select_late`` at four, each with VOUT fully upset (-2.70 and
+-2.68 V at ss_hot_hv). No other single doubling fails a row. NM9 comes
+closest, with 1.853 V on high_rise_select_late, and PM8 follows with 1.999 V
+on high_rise. Only the rows with the output high and VSSH rising move by more
+than 2 mV (and high_fall under NM8). The reset copies (PM8 and PM9 on VX, NM8
+and NM9 on VY) pull toward the other state there, and all four lower the
+margin, while PM3 and NM3 raise it slightly.
 
 Why NM8 fails
 -------------
@@ -133,12 +128,16 @@ slew starts at 12 ns. The reset NMOS diode node does not return to rest after
 the reset pulse. At tt, NR - VSSH is still 0.87 V at 9 ns against 0.33 V at
 rest, and it rises to 1.2 V in the nanosecond after the set edge. NM8
 therefore still sinks current from VY while the set copies lift it, and the
-doubled device sinks twice as much. VOUT then
-crosses vfloat / 2 at 12.0 ns against 10.85 ns in the unchanged block, which is
-after the slew has begun, and the deck's check that the pulse has flipped the
-output back fails. These tt figures come from the tt decks of the NM8 and baseline runs above,
-each rerun alone in ngspice on 2026-12-22 with its case list cut to
+doubled device sinks twice as much. VOUT then crossed vfloat / 2 at 12.0 ns
+against 10.85 ns in the unchanged block, which is after the slew has begun.
+These tt figures come from the first pass of the table, from the tt decks of
+the NM8 and baseline runs rerun alone in ngspice with the case list cut to
 ``high_rise_after`` and the waveforms written out.
+
+On the final layout, VOUT is not back high when the slew begins at ss_hot,
+sf_hot and ss_hot_hv, so high_rise reads -2.25, -2.13 and -2.70 V there, and
+at tt in select_late_after (-0.15 V). At tt, ss_cold_hv, ff_cold and fs_cold
+high_rise holds with 1.03, 0.13, 2.75 and 2.73 V.
 
 Fault
 -----
