@@ -35,7 +35,8 @@ C {lab_pin.sym} 580 40 0 0 {name=l6 sig_type=std_logic lab=SELB}
 C {code_shown.sym} 60 340 0 0 {name=receiver only_toplevel=false value=".param vfloat=5
 x1 HSG SEL SELB VDDH VSSH hsg_receiver"}
 C {code_shown.sym} 60 460 0 0 {name=measure only_toplevel=false value=".control
-tran 0.1n 4050u 0 100n
+* A 500 ns ceiling moved no threshold by more than 0.6 mV against 100 ns, at a quarter of the time.
+tran 0.1n 4050u 0 500n
 
 let gate = v(hsg) - v(vssh)
 let select = v(sel) - v(vssh)
