@@ -22,38 +22,39 @@ share a run.
      - count
      - one run, one thread
    * - hsg
-     - 7 corners and 40 mismatch samples
+     - 7 corners and 40 mismatch samples, on the receiver's extraction
      - 47
-     - not timed here
+     - 14.9 s at ss_hot with a 100 ns ceiling, 3.3 s with 500 ns
    * - pulse
-     - 7 corners
+     - 7 corners, on the pulse generator's extraction
      - 7
      - 3.0 s at tt (schematic)
    * - transfer
-     - 7 corners at VSSH 0 and 5, on the schematic
+     - 7 corners at VSSH 0 and 5, on the block's extraction
      - 14
-     - 9.6 s at tt, 10.3 s at ss_hot (schematic)
+     - 40 s at ss_hot
    * - flip
      - none, it has no rows
      - 0
      -
    * - cmti
-     - 7 corners at 50 V/ns and at 200 V/ns, and 40 mismatch samples at tt and 50 V/ns, on the schematic
+     - 7 corners at 50 V/ns and at 200 V/ns, and 40 mismatch samples at tt and 50 V/ns, on the block's extraction
      - 54
-     - 12.3 s at tt, 7.8 s at ss_hot (schematic, 13 histories, post script included)
+     - 45.7 s at ss_hot (13 histories, post script not included)
+   * - doubled_mirror fault
+     - cmti_high_rise at 7 corners on the faulted copy
+     - 7
+     - as cmti
    * - all
      -
-     - 122
+     - 129
      -
 
-The transfer times were taken with ``signoff sim signoff/level_shifter.toml
-transfer --schematic -j 1 --samples 0 --corner CORNER --at vssh=0`` on
-2026-12-22, and the cmti times with ``signoff sim signoff/level_shifter.toml
-cmti --schematic -j 1 --samples 0 --corner CORNER --at slew=50``, while other
-work shared the machine. They include the model loading. Every row of the
-cmti bench at one slew rate shares one run, so the select-late row carries no
-``hsg_rise`` in its ``at`` table (the deck's default is the row's 1 V/ns) and
-adds no runs.
+The hsg, transfer and cmti times of this table were taken on 2026-12-22 by
+rerunning the decks of a ``signoff run`` with ngspice, one thread each, while
+two or three other decks ran. The hsg ceiling was raised from 100 to 500 ns
+after we compared the two at ss_hot, fs_cold, ff_cold and sf_hot: no threshold
+moved by more than 0.6 mV, and the release delay by at most 0.4 ns of 108 ns.
 
 The block is now laid out, and its transfer and cmti rows run on its
 extracted netlist. The transfer bench now steps at most 20 ps (``tran 5p 100n
@@ -91,61 +92,58 @@ and ``release1:view:rc_extraction`` stays open (``doc/mux_level_shifter.rst``).
 Steps
 -----
 
-The first two columns were made on 2026-12-22 on a fresh clone of main taken
-once the transfer and flip benches and their tests were in, before the notes,
-with an empty HOME. The 2-core run was ``taskset -c 0,1 bash .ci/run`` (the
-whole of CI, with the virtual environment and the build). The 8-core run was
-``make check`` after ``rm -rf build``, on all eight cores of the same machine.
-The last column is ``taskset -c 0,1 bash .ci/run`` again on a fresh clone
-once the cmti bench was in, with an empty HOME, on 2026-12-22. Another
-sizing job ran on the machine during the first half of that run, so it may
-have shared cores 0 and 1. Times are wall-clock seconds.
+Each column is ``bash .ci/run`` on a fresh clone of main with an empty HOME,
+on 2026-12-22, with every output line stamped as it came. The 8-core run used
+all cores of the machine. The 2-core runs were ``taskset -c 0,1 bash
+.ci/run``. During the first 2-core run the doubling table's simulations ran
+on the other six cores for about 25 minutes. The second 2-core run differs
+from the first only by the HSG bench's 500 ns ceiling, and nothing else ran
+on the machine. Times are wall-clock seconds. The venv step of the 8-core run
+was not stamped.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
    * - step
-     - 2 cores, 68 runs
-     - 8 cores, 68 runs
-     - 2 cores, 122 runs
-   * - pytest
-     - 21.7 (137 tests)
-     - 30.4 (137 tests)
-     - 48.2 (192 tests)
-   * - signoff drc
-     - 19
-     - 12
-     - 13
-   * - signoff lvs
-     - 13
-     - 3
-     - 14
-   * - signoff pex
-     - 13
-     - 3
-     - 14
+     - 8 cores
+     - 2 cores
+     - 2 cores, HSG ceiling 500 ns
+   * - venv and pip
+     - not stamped
+     - 17
+     - CI2B_VENV
+   * - build (make all)
+     - 5
+     - 5
+     - CI2B_BUILD
+   * - pytest (242 tests)
+     - 50
+     - 77
+     - CI2B_PYTEST
+   * - guard-ring check
+     - 4
+     - 7
+     - CI2B_RINGS
+   * - signoff drc, lvs, pex
+     - 15, 3, 3
+     - 24, 25, 25
+     - CI2B_DRC
    * - signoff spec
-     - 479
-     - 153
-     - 716
+     - 637
+     - 2248
+     - CI2B_SPEC
    * - signoff faults
-     - 10
-     - 9
-     - 12
+     - 142
+     - 348
+     - CI2B_FAULTS
    * - whole run
-     - 531.6 (.ci/run)
-     - 203.7 (make check)
-     - 795 (.ci/run)
+     - 884 and the venv
+     - 2704 (45.1 min)
+     - CI2B_WHOLE
 
-The spec step takes nine tenths of the time, and the 54 cmti runs added 237 s
-of it on 2 cores, 8.8 s of a core each. CI now takes 13.3 minutes on 2 cores.
+CI2B_SUMMARY
 
-Once the block is extracted, its 68 transfer and cmti runs move onto the
-extracted netlist. At the stand-in's 5.2 times the schematic they would take
-about 21 minutes on 2 cores in place of about 5, which puts CI near
-30 minutes before the block's own DRC, LVS, rc extraction and the
-doubled-mirror fault. The stand-in has no wires and no wire resistance, so
-the real figure will be higher. If one extracted cmti run takes more than
-about 60 s, the 45-minute target is missed, and the first place to cut is the
-12 ns that each history spends at rest before its slew, not a history.
+Before the block was laid out, CI took 13.3 minutes on 2 cores, with 122
+runs on the schematic. The block's 68 extracted runs and the fault's runs are
+what the time grew by.

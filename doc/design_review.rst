@@ -225,7 +225,7 @@ on the schematic until the block is laid out.
        both mirror diodes have fired. The worst margin is kept.
      - The project row cmti_low_rise_both_fired (the low_rise_after history of
        the cmti bench), also taken into cmti_low_rise.
-     - Built. The row runs on the schematic.
+     - Built. The row runs on the extracted block.
    * - C-2
      - The weakest pulldown is never tried against the strongest latch
      - VDDL (1.60 to 1.95 V) and vfloat (4.5 to 5.5 V) are independent, but
@@ -259,7 +259,7 @@ on the schematic until the block is laid out.
        gets a budget, and the margin must hold with the select late.
      - The project row cmti_high_rise_select_late (the select_late_rest and
        select_late_after histories of the cmti bench, with hsg_rise 1 V/ns).
-     - Built. The row runs on the schematic. The receiver's extracted delay
+     - Built. The row runs on the extracted block. The receiver's extracted delay
        from threshold to settled selects is 0.72 to 1.31 ns over the corners
        (``doc/hsg_receiver.rst``), so the select does arrive late on a 1 V/ns
        gate rise, and on the schematic SEL is still near VSSH when the slew
@@ -343,3 +343,16 @@ fixes are in ``doc/mux_level_shifter.rst``.
        configuration.
      - ``signoff/level_shifter.toml`` and the CI time table in
        ``doc/ci_time.rst``, with the extracted cmti run timed on one thread.
+   * - DR-18
+     - The plan's wire-resistance extraction cannot run in CI
+     - With ``parasitics = "rc"`` Magic meshes the wells and supplies of the
+       block into 23,796 resistors (12,318 on VSSH among 532 nodes), and one
+       cmti run took 17 min 12 s on one thread at ss_hot, against the plan's
+       80 s.
+     - serious
+     - The block is signed off on the extraction without wire resistance
+       (45.7 s a run), and the worst corner is run with wire resistance as a
+       study. The item stays open as a tool row.
+     - ``release1:view:rc_extraction`` in ``signoff/pending`` and the study
+       at ss_hot in ``doc/mux_level_shifter.rst``, where every row still holds
+       with wire resistance but delay_rise keeps only 31 ps.

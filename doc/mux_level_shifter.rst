@@ -639,7 +639,10 @@ receiver's MN2, whose gate N1 overshoots VDDH as HSG rises (6.14 V gate to
 source at ss_hot_hv), as on the schematic. The thin-oxide gate drivers of the
 pulse generator reach 2.01 V at fs_cold through their own capacitance
 (``doc/pulse_generator.rst``), above the 1.95 V rating, but the receiver's
-figure is the worse one and is the one printed. The stress rule reads a thick
+figure is the worse one and is the one printed. In the block, GS and GR peak
+at 2.007 and 2.008 V in the transfer run at fs_cold with VSSH 0 (measures
+added to a copy of that run's deck, 2026-12-22), so the wires from the
+generator to the pulldowns add nothing measurable. The stress rule reads a thick
 device by polarity on both diffusions, because Magic lists the two diffusions
 of a symmetric device in either order.
 
