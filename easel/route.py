@@ -33,24 +33,19 @@ def via1(cell, x, y):
     rect(cell, "met2", x - wide, y - wide, x + wide, y + wide)
 
 
+def landed(cell, x, y, cut, size, lower, lower_enclosure, upper, upper_enclosure):
+    """A square cut centred on (x, y) with square landing pads on the metals below and above it."""
+    half = dbu(size) // 2
+    for name, reach in ((cut, half), (lower, half + dbu(lower_enclosure)), (upper, half + dbu(upper_enclosure))):
+        rect(cell, name, x - reach, y - reach, x + reach, y + reach)
+
+
 def via2(cell, x, y):
-    """A via2 centred on (x, y) with its met2 and met3 landing pads."""
-    half = dbu(RULES["via2.1a"]) // 2
-    low = half + dbu(RULES["via2.4"])
-    high = half + dbu(RULES["via2.5"])
-    rect(cell, "via2", x - half, y - half, x + half, y + half)
-    rect(cell, "met2", x - low, y - low, x + low, y + low)
-    rect(cell, "met3", x - high, y - high, x + high, y + high)
+    landed(cell, x, y, "via2", RULES["via2.1a"], "met2", RULES["via2.4"], "met3", RULES["via2.5"])
 
 
 def via3(cell, x, y):
-    """A via3 centred on (x, y) with its met3 and met4 landing pads."""
-    half = dbu(RULES["via3.1"]) // 2
-    low = half + dbu(RULES["via3.5"])
-    high = half + dbu(RULES["m4.3"])
-    rect(cell, "via3", x - half, y - half, x + half, y + half)
-    rect(cell, "met3", x - low, y - low, x + low, y + low)
-    rect(cell, "met4", x - high, y - high, x + high, y + high)
+    landed(cell, x, y, "via3", RULES["via3.1"], "met3", RULES["via3.5"], "met4", RULES["m4.3"])
 
 
 def label(cell, metal, box, net):
