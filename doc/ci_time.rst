@@ -112,37 +112,42 @@ was not stamped.
    * - venv and pip
      - not stamped
      - 17
-     - CI2B_VENV
+     - 9
    * - build (make all)
      - 5
      - 5
-     - CI2B_BUILD
+     - 4
    * - pytest (242 tests)
      - 50
      - 77
-     - CI2B_PYTEST
+     - 53
    * - guard-ring check
      - 4
      - 7
-     - CI2B_RINGS
+     - 5
    * - signoff drc, lvs, pex
      - 15, 3, 3
      - 24, 25, 25
-     - CI2B_DRC
+     - 18, 10, 10
    * - signoff spec
      - 637
      - 2248
-     - CI2B_SPEC
+     - 1542
    * - signoff faults
      - 142
      - 348
-     - CI2B_FAULTS
+     - 275
    * - whole run
      - 884 and the venv
      - 2704 (45.1 min)
-     - CI2B_WHOLE
+     - 1891 (31.5 min)
 
-CI2B_SUMMARY
+CI ends in 31.5 minutes on 2 cores, under the 45-minute aim. The spec step
+takes four fifths of it. The first 2-core run took 45.1 minutes, of which the
+HSG ceiling should account for about 4.5 (47 runs at about 11.5 s less each,
+two at a time). The rest of the difference was not measured apart. The
+doubling simulations ran on the other six cores during that first run and are
+the likely cause.
 
 Before the block was laid out, CI took 13.3 minutes on 2 cores, with 122
 runs on the schematic. The block's 68 extracted runs and the fault's runs are
