@@ -3,7 +3,7 @@ import klayout.db as db
 from .. import route
 from ..ring import STRAP, tub
 from ..route import rect
-from ..stack import label_ports
+from ..stack import label_ports, stretch
 from ..tech import LAYERS, RULES, DrawError, dbu
 from . import (hsg_receiver, latch_pair, mux_pair, nmos_mirror_group, output_buffer, pmos_mirror_group,
                pulldown_pair, pulse_generator)
@@ -215,7 +215,7 @@ def build(layout, top):
         riser, gate = pulse.pin(net), pulldown.pin(net)
         x = wiring.extend(riser, gate.center().y)
         route.via2(top, x, gate.center().y)
-        widen(top, gate, x)
+        stretch(top, gate, x, tracks_of(pulldown))
 
     # pulldown drains to the PMOS diodes, a mirror pair
     for net, pmos in (("DS", row1[0]), ("DR", row1[1])):
@@ -228,7 +228,7 @@ def build(layout, top):
         reach = dbu(RULES["via2.1a"]) // 2 + dbu(RULES["via2.4a"])
         rect(top, "met2", x - reach, drain.bottom, x + reach, drain.top)
         route.via2(top, x, diode.center().y)
-        widen(top, diode, x)
+        stretch(top, diode, x, tracks_of(pmos))
         route.label(top, "met3", box, net)
 
     # PMOS mirror feeds to the NMOS diodes
@@ -283,13 +283,10 @@ def build(layout, top):
     return [thick]
 
 
+def tracks_of(placed):
+    return [box for metal, box in placed.pins.values() if metal == "met2"]
+
+
 def well_bottom(cell):
     wells = db.Region(cell.begin_shapes_rec(cell.layout().layer(*LAYERS["nwell"])))
     return wells.bbox().bottom
-
-
-def widen(top, track, x):
-    """Stretch a met2 track sideways, where needed, to take a via2 at x."""
-    pad = dbu(0.2)
-    if track.left > x - pad or track.right < x + pad:
-        rect(top, "met2", min(track.left, x - pad), track.bottom, max(track.right, x + pad), track.top)
