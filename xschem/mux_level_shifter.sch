@@ -148,3 +148,7 @@ C {iopin.sym} 100 -400 0 0 {name=p4 lab=VDDH sim_pinnumber=4}
 C {iopin.sym} 100 -360 0 0 {name=p5 lab=VSSH sim_pinnumber=5}
 C {ipin.sym} 100 -320 0 0 {name=p6 lab=HSG sim_pinnumber=6}
 C {opin.sym} 100 -280 0 0 {name=p7 lab=VOUT sim_pinnumber=7}
+N 1950 -260 1990 -260 {lab=NR}
+C {lab_pin.sym} 1990 -260 0 1 {name=l90 sig_type=std_logic lab=NR}
+N 1950 340 1990 340 {lab=NS}
+C {lab_pin.sym} 1990 340 0 1 {name=l91 sig_type=std_logic lab=NS}

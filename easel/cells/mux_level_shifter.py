@@ -16,8 +16,9 @@ PULLDOWN_TO_PULSE = 1.5
 BRIDGE = 1.0            # met1 ties between rings
 
 # Channel tracks from the bottom. VX and VY each lie between their own half's switch nodes, five tracks
-# apart, because the latch's flip doubles any capacitance between them.
-CHANNEL = ["P5", "VX", "N5", "SELB", "SEL", "N10", "VY", "P10"]
+# apart, because the latch's flip doubles any capacitance between them. NS and NR cross the axis for the
+# NMOS interlock, next to the groups that they join.
+CHANNEL = ["NS", "NR", "P5", "VX", "N5", "SELB", "SEL", "N10", "VY", "P10"]
 PORTS = ["VIN", "VDDL", "VSSL", "VDDH", "VSSH", "HSG", "VOUT"]
 
 # Sizes of the four mirror groups, each its cell's own unless a variant is drawn
@@ -237,6 +238,12 @@ def build(layout, top):
     for x, cell, net in zip(set_x, row2, ("NS", "NR")):
         route.via2(top, x, cell.pin("IN").center().y)
         route.label(top, "met3", wiring.column(x, cell.pin("IN").center().y, cell.pin("IN").center().y), net)
+
+    # NMOS interlock: each group's OUT3 onto the other group's diode
+    for ends in ((("IN", "NS"), ("IN", "NR")), (("OUT3", "NR"), ("OUT3", "NS"))):
+        xs = wiring.drop([(cell.pin(pin), tracks[net]) for cell, (pin, net) in zip(row2, ends)])
+        for x, (_pin, net) in zip(xs, ends):
+            wiring.via(net, x, tracks[net])
 
     # centre cells' risers down to the channel
     for cell, nets in ((mux, ["VX", "VY", "SEL", "SELB"]), (latch, ["VX", "VY"]), (buffer, ["VX", "VY"]),

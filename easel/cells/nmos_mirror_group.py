@@ -6,8 +6,9 @@ DEVICES = {
     "IN": (1.68, 0.5, 4),      # MA, the diode
     "OUT1": (6.72, 0.5, 16),   # MB
     "OUT2": (6.72, 0.5, 16),   # MC, sourced from S2
+    "OUT3": (1.68, 1.0, 4),    # MF, half the diode current onto the other group's diode
 }
-OUTPUTS = ["OUT1", "OUT2"]
+OUTPUTS = ["OUT1", "OUT2", "OUT3"]
 SOURCES = {"OUT2": "S2"}
 
 

@@ -1,7 +1,8 @@
 from ..array import array, chain
 from ..stack import stack, label_ports
 
-CHAIN = 3   # inverters after VINB: D(CHAIN - 1) feeds the set gate, D(CHAIN) the reset gate
+STAGES = 3      # inverters in each edge detector's chain
+SLOW = (1,)     # stages whose falling edge is slow; the others are fast both ways
 
 
 def tables():
@@ -12,20 +13,32 @@ def tables():
     def put(table, nets, w, l, fingers):
         table[letters[len(table)]] = (nets, w, l, fingers)
 
-    # INPUT INVERTER AND DELAY CHAIN
-    put(nmos, ("VINB", "VIN", "VSSL"), 1.26, 0.39, 3)
+    # INPUT INVERTER
+    put(nmos, ("VINB", "VIN", "VSSL"), 2.52, 0.15, 6)
     put(pmos, ("VINB", "VIN", "VDDL"), 6.72, 0.15, 8)
-    previous = "VINB"
-    for stage in range(1, CHAIN + 1):
-        put(nmos, (f"D{stage}", previous, "VSSL"), 0.84, 0.42, 2)
-        put(pmos, (f"D{stage}", previous, "VDDL"), 3.36, 0.15, 4)
-        previous = f"D{stage}"
 
-    # EDGE GATES: SETB = NAND(VIN, D(CHAIN - 1)), RESETB = NAND(VINB, D(CHAIN))
-    for out, first, late, middle in (("SETB", "VIN", f"D{CHAIN - 1}", "XS"), ("RESETB", "VINB", f"D{CHAIN}", "XR")):
+    # EDGE DETECTOR CHAINS
+    # The set chain runs from VIN and the reset chain from VINB. A slow stage widens a pulse that re-arms its
+    # detector and narrows one that times it, so a detector re-arms on any input pulse that could flip the latch.
+    for prefix, first, slow, other in (("S", "VIN", (0.42, 0.3, 1), "RESETB"), ("R", "VINB", (0.84, 0.36, 2), "SETB")):
+        previous = first
+        for stage in range(1, STAGES + 1):
+            node = f"{prefix}{stage}"
+            if stage in SLOW:
+                put(nmos, (node, previous, f"X{node}"), *slow)
+                put(nmos, (f"X{node}", other, "VSSL"), 1.26, 0.15, 3)
+                put(pmos, (node, previous, "VDDL"), 6.72, 0.15, 8)
+                put(pmos, (node, other, "VDDL"), 1.68, 0.15, 2)
+            else:
+                put(nmos, (node, previous, "VSSL"), 1.68, 0.15, 4)
+                put(pmos, (node, previous, "VDDL"), 3.36, 0.15, 4)
+            previous = node
+
+    # EDGE GATES: SETB = NAND(VIN, S3), RESETB = NAND(VINB, R3)
+    for out, first, late, middle in (("SETB", "VIN", f"S{STAGES}", "XS"), ("RESETB", "VINB", f"R{STAGES}", "XR")):
         put(nmos, (out, first, middle), 2.52, 0.15, 6)
         put(nmos, (middle, late, "VSSL"), 2.52, 0.15, 6)
-        put(pmos, (out, first, "VDDL"), 0.84, 0.15, 1)
+        put(pmos, (out, first, "VDDL"), 1.68, 0.15, 2)
         put(pmos, (out, late, "VDDL"), 3.36, 0.15, 4)
 
     # GATE DRIVERS
@@ -35,10 +48,12 @@ def tables():
     return nmos, pmos
 
 
+CHAINS = [f"{prefix}{stage}" for prefix in "SR" for stage in range(1, STAGES + 1)]
+
 # The driver outputs take the first levels beside VIN and VINB, so that their drain lanes stop short of the
 # lanes that rise past them to SETB and RESETB, and each driver's gates are barred in li under one lane.
 # Both keep GS and GR from coupling to the gate that drives them (doc/pulse_generator.rst).
-ORDER = [("VIN", "GR"), ("VINB", "GS"), *[f"D{stage}" for stage in range(1, CHAIN + 1)], "SETB", "RESETB"]
+ORDER = [("VIN", "GR"), ("VINB", "GS"), *CHAINS, "SETB", "RESETB"]
 BARS = ("SETB", "RESETB")
 
 
@@ -52,8 +67,8 @@ def row(layout, name, kind, table, rail, order):
 
 def draw(layout, top):
     nmos, pmos = tables()
-    shared = ["VIN", "VINB", *[f"D{stage}" for stage in range(1, CHAIN + 1)], "SETB", "RESETB", "GS", "GR"]
-    lower = row(layout, f"{top.name}_n", "nfet_01v8", nmos, "VSSL", [*ORDER, "XS", "XR"])
+    shared = ["VIN", "VINB", *CHAINS, "SETB", "RESETB", "GS", "GR"]
+    lower = row(layout, f"{top.name}_n", "nfet_01v8", nmos, "VSSL", [*ORDER, "XS", "XR", "XS1", "XR1"])
     upper = row(layout, f"{top.name}_p", "pfet_01v8", pmos, "VDDL", ORDER)
     return stack(top, lower, upper, risers=shared)
 
