@@ -41,13 +41,17 @@ share a run.
      - 7 corners at 50 V/ns and at 200 V/ns, and 40 mismatch samples at tt and 50 V/ns, on the block's extraction
      - 54
      - 45.7 s at ss_hot (13 histories, post script not included)
+   * - short_pulse
+     - 7 corners at VSSH 0 and 5, on the block's extraction
+     - 14
+     - 64 transients of 30 ns, SHORTTIME at ss_hot
    * - doubled_mirror fault
      - cmti_high_rise at 7 corners on the faulted copy
      - 7
      - as cmti
    * - all
      -
-     - 129
+     - 143
      -
 
 The hsg, transfer and cmti times of this table were taken on 2026-12-22 by

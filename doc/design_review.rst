@@ -356,3 +356,118 @@ fixes are in ``doc/mux_level_shifter.rst``.
      - ``release1:view:rc_extraction`` in ``signoff/pending`` and the study
        at ss_hot in ``doc/mux_level_shifter.rst``, where every row still holds
        with wire resistance but delay_rise keeps only 31 ps.
+
+Short pulses and close edges
+----------------------------
+
+The landed block lost the second edge of short input pulses and answered a
+set that closely followed a reset too late. Both fail the delay row for an
+input pulse of any width, so the plan now gates them with a row of our own
+(``short_pulse_settle``). Before the repair was drawn, one fresh reading was
+given the specification, the plan and a note of the intended changes (two
+edge detectors with chains of their own, an NMOS interlock between the NMOS
+diodes, the short-pulse bench), with the landed cells' netlists and the
+block's extracted netlist. It ran about 1,400 ngspice runs of its own on
+copies of that netlist, with its own schematic of the new generator and
+lumped capacitors for its wiring. Its findings are DR-20 to DR-24. DR-25 was
+found afterwards by a probe on the flip bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 34 8 24 18
+
+   * - id
+     - title
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-19
+     - A short input pulse loses its second edge
+     - Landed block, VSSH 0, HSG low, a high VIN pulse of 0.3 ns at tt and
+       0.6 ns at ss_hot left VOUT at VDDH with VIN low, and a 0.2 ns low pulse
+       at ss_hot left it low with VIN high. The set pulse started from VIN,
+       while the reset waited for the pulse to pass the shared chain to D3.
+     - serious
+     - Each gate has an edge detector and chain of its own, re-armed through
+       fast edges by the opposite edge of VIN (``doc/pulse_generator.rst``).
+     - ``short_pulse_settle`` on the extracted block, every corner, VSSH 0
+       and 5.
+   * - DR-20
+     - The split chains still passed a first pulse alone
+     - The reading's own schematic of the split chains (old NAND and MN0
+       sizes) fired GS up to 0.46 ns wide with no GR for high pulses of 0.14
+       to 0.24 ns at ss_hot, and alone at every corner in a band of 0.08 to
+       0.24 ns. On the block VOUT then stayed opposite to VIN. The re-arm had
+       to swing VINB through MN0 and R1 past its threshold, while the first
+       pulse ended slowly through the NAND's 0.84 um input PMOS.
+     - serious
+     - MN0 is 2.52/0.15. The first stage of each chain is a NAND of its input
+       and the other gate's output, so a SETB pulse re-arms the reset chain
+       directly and RESETB the set chain. On the extracted generator, on a
+       10 ps grid from 0.04 to 0.40 ns at six corners, no first pulse fires
+       without its second but a 7 ps sliver at fs_cold.
+     - The generator sweep of ``doc/pulse_generator.rst``, and
+       ``short_pulse_settle``.
+   * - DR-21
+     - A set shortly after a reset reached VOUT late
+     - Landed block, ss_hot, VSSH 0, output high, HSG at VDDH, a low VIN
+       pulse of 0.4 ns: 2.92 ns from VIN's rise to VOUT. The set lands
+       unboosted while the reset diode's decaying current is copied through
+       NM8 and NM9. The reading found that the interlock alone brings 3.08 ns
+       (old generator, 0.3 ns) to 2.56 ns only, and the two changes together
+       to 1.86 ns at most.
+     - serious
+     - Each NMOS mirror group has an output MF at half the diode current,
+       drawn onto the other group's diode, so a firing side turns off the
+       other side's NMOS copies at once. It lands with the new generator.
+     - ``short_pulse_settle``, the flip bench's ``delay_set_after_reset_ns``
+       (GR then GS 0.3 to 1.3 ns later, from S1).
+   * - DR-22
+     - The short-pulse grid stepped over the failing bands
+     - The bands of DR-20 were about 30 ps wide, so any 0.1 ns grid missed
+       one corner's band, and a CI list around the corners' own pulse widths
+       (0.3 to 0.8 ns) missed them all.
+     - serious
+     - CI runs 16 widths with 20 to 40 ps steps over the re-arm band (0.05 to
+       0.25 ns) and the widths where the full sweeps found each corner's
+       slowest settle. The sweeps run outside CI on a 10 ps grid from 0.04 to
+       0.40 ns on the generator and on the block.
+     - The width list of ``xschem/tb_short_pulse.sch`` and the sweeps in
+       ``doc/mux_level_shifter.rst``.
+   * - DR-23
+     - Holding HSG at one level hid a failing pulse
+     - tt, VSSH 0, a low pulse of 0.12 ns from S1 with HSG at VSSH (a pulse
+       inside HSG's lag after a set) left VOUT low in the reading's runs,
+       while every low pulse with HSG at VDDH passed.
+     - serious
+     - Every width runs for both polarities at both HSG levels.
+     - ``short_pulse_settle`` (the bench's four cases).
+   * - DR-24
+     - The settle figure read zero for deep glitches
+     - A VOUT that dipped from 4.5 to 2.70 V and came back read 0 against a
+       vfloat / 2 threshold, and nothing watched for a flip after the
+       window.
+     - minor
+     - VOUT has left its state once it passes 10 % of vfloat from VIN's rail,
+       the settle time runs to the last crossing of that level, every run
+       watches 23 ns after the last edge and a VOUT that ends outside the
+       band reads past the limit. The deepest excursion is printed as
+       ``excursion_v``.
+     - ``tests/test_short_pulse_bench.py``.
+   * - DR-25
+     - A set after a redundant reset is slow or lost
+     - Flip bench on the extracted cells, ss_hot, VSSH 0, HSG at VDDH, the
+       latch already in S0, GR then GS 0.84 ns wide: 2.35 ns from GS to VOUT
+       with GS 0.3 ns after GR, 2.95 ns at 0.5 ns, and no flip at 0.8 to
+       1.3 ns. On the extracted block at ss_hot, VSSH 0, HSG at VDDH, a
+       0.2 ns high runt from S0 followed by a high edge 1.0 or 1.5 ns later
+       settled 4.33 and 3.64 ns after that edge. The runt's full reset adds
+       to a latch already in S0, and the reset PMOS copies PM8 and PM9, which
+       the interlock does not reach, still decay against the set.
+     - serious
+     - None yet. A single pulse never makes this case, so
+       ``short_pulse_settle`` does not cover it, and it stands open under
+       ``release1:case:short_pulse`` in ``signoff/pending``.
+     - Not covered by a row. The runs are scratch decks named in
+       ``doc/mux_level_shifter.rst``.

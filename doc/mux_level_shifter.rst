@@ -84,10 +84,10 @@ Signal path
      - diode on DR; PM8 (MB) and PM9 (MC, source P10) on VX; ME feeds NR
    * - xset_nmos
      - nmos_mirror_group
-     - diode on NS; NM3 (MB) and NM4 (MC, source N5) on VX
+     - diode on NS; NM3 (MB) and NM4 (MC, source N5) on VX; MF (OUT3) on NR
    * - xreset_nmos
      - nmos_mirror_group
-     - diode on NR; NM8 (MB) and NM9 (MC, source N10) on VY
+     - diode on NR; NM8 (MB) and NM9 (MC, source N10) on VY; MF (OUT3) on NS
    * - xlatch
      - latch_pair
      - VX and VY
@@ -103,7 +103,13 @@ Signal path
 
 A set pulse of current I in MS gives I into VY through PM3 and 2I into the
 NMOS diode NS through ME, and NM3 copies 8I out of VX. The reset side is the
-mirror image. The PTAC shifter can be drawn from the same cells by leaving out
+mirror image. Each NMOS group also has an output MF at half its diode's
+current (W 1.68, L 1), whose drain is the other group's diode: the set
+group's MF pulls NR down and the reset group's pulls NS down. When one side
+fires, its NMOS diode rises and MF turns off the other side's NMOS copies at
+once, instead of leaving them to decay against the new edge. The two MF form
+a cross-coupled pair with a loop gain of a quarter, so it does not latch, and
+at rest each NMOS diode sits 20 to 30 mV lower. The PTAC shifter can be drawn from the same cells by leaving out
 xmux, xreceiver and the extra devices.
 
 Sizing
@@ -187,6 +193,12 @@ that the generator gives there.
      - 0.5
      - 16
      - 4
+   * - nmos_mirror_group
+     - MF, interlock onto the other diode
+     - 1.68
+     - 1
+     - 4
+     - 1/2
    * - latch_pair
      - MP1, MP2
      - 1.68
@@ -299,6 +311,30 @@ reset from S1 with the set pair enabled, and neither is boosted. It prints
 ``delay_set_ns`` and ``delay_reset_ns`` from the gate edge to VOUT. The
 transfer bench cannot vary the width, because its pulses come from the
 generator inside the block.
+
+At 90 ns the flip bench also gives GR for ``width`` ns, cut short at ``gap``
+ns, and GS ``gap`` ns after GR for ``width`` ns, from S1 (GS sets it again at
+65 ns). This is what the generator makes of a low VIN pulse of ``gap`` ns. It
+prints ``delay_set_after_reset_ns`` from that GS to VOUT's last crossing of
+vfloat / 2.
+
+``xschem/tb_short_pulse.sch`` (deck ``build/benches/short_pulse.spice``,
+parameters vdd, vfloat and vssh) gives VIN one pulse at 5 ns, with 40 ps
+edges and its width taken at vdd / 2, from rest in the state before it: a
+high pulse from S0 or a low pulse from S1, each with HSG held at VSSH and at
+VDDH throughout, as it would be for a pulse much shorter than its own lag.
+It runs 16 widths from 0.05 to 2 ns for each of the four cases, each its own
+transient of 30 ns from an operating point set by ``.ic``. VOUT has left
+VIN's state once it passes 10 % of vfloat from VIN's final rail, and the
+settle time runs from VIN's last edge to VOUT's last crossing of that level.
+It is zero when VOUT never crossed, and a VOUT that ends the run outside the
+band reads the rest of the run (about 23 ns). The deck prints
+``settle_ns`` (the worst of all 64 runs), the worst of each polarity, one
+line per run, and ``excursion_v``, the deepest excursion of VOUT toward the
+other rail. It fails the run when VIN has no second edge or VOUT is not in
+its state before the pulse. The 50 ps step ceiling moved no settle time by
+more than 17 ps against a 20 ps ceiling at ss_hot (scratch runs on
+2026-12-22).
 
 ``xschem/tb_cmti.sch`` (deck ``build/benches/cmti.spice``, parameters vdd,
 vfloat, slew, plateau, hsg_rise and wire) slews VSSH by 5 V at ``slew`` V/ns,

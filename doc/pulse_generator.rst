@@ -37,72 +37,66 @@ an extracted figure unless it says otherwise.
 Design
 ------
 
-An input inverter (MP0/MN0) gives VINB. Three inverters (MP1/MN1 to MP3/MN3)
-delay VINB to D1, D2 and D3, so D1 and D3 follow VIN and D2 follows VINB. Two
-NAND gates make the pulses:
+An input inverter (MP0/MN0) gives VINB. Each gate has an edge detector of its
+own, a NAND of its input and the end of a three-stage chain that starts from
+the same input:
 
-- SETB = not (VIN and D2) goes low on the rising edge of VIN and returns once
-  that edge has passed MN0/MP0 and two chain stages.
-- RESETB = not (VINB and D3) goes low when VINB rises and returns once that
-  edge has passed three chain stages.
-
-In the layout generator the chain length is the constant ``CHAIN``, and the
-set gate takes D(CHAIN - 1) and the reset gate D(CHAIN).
+- SETB = not (VIN and S3), where S1 to S3 delay VIN through three inverting
+  stages, so SETB goes low when VIN rises and returns when the edge reaches S3.
+- RESETB = not (VINB and R3), where R1 to R3 delay VINB in the same way.
 
 Two inverters (MPGS/MNGS and MPGR/MNGR) drive GS and GR from SETB and RESETB.
-The edge gates are NAND gates rather than NOR gates because the driver
-inverts, so the edge gate must give an active-low pulse. This also puts the
-series stack in NMOS. In each NAND the input that arrives last (VIN or VINB)
-drives the device next to the output, so the middle node of the stack is
-already discharged when the pulse starts.
+In each NAND the input that arrives last (VIN or VINB) drives the device next
+to the output, so the middle node of the stack is already discharged when the
+pulse starts.
 
-The set width runs through the falling edge of VINB and two chain stages, the
-reset width through three chain stages. MN0 is sized so that VINB falls in
-about the time of a chain stage's falling edge, which keeps the set and reset
-widths within 4 % of each other at every corner and within 1 % at three of the
-seven. MN0 sets neither delay, because the set pulse starts from VIN and the
-reset pulse from the rising edge of VINB. The reset delay is longer than the
-set delay by the input inverter, 50 to 110 ps. VIN drives only the input
-inverter and the set NAND.
+The first stage of each chain is a NAND of the chain's input and the other
+gate's output (S1 = not (VIN and RESETB), R1 = not (VINB and SETB)). Its NMOS
+that the input drives is long and narrow, so S1 and R1 fall slowly, and its
+two PMOS are wide, so they rise fast. Stages 2 and 3 are fast both ways. The
+pulse width is therefore one slow NMOS fall and two fast edges, and it follows
+the NMOS current as the pulldown does.
 
-The width should shrink as the pulldown current grows, since their product
-is the charge that a pulse delivers to the mirror. Every chain stage has a
-long NMOS (0.84/0.42 um) and a short, wide PMOS (3.36/0.15 um), so the falling
-edges of the chain follow the NMOS, as the pulldown does. Width times pulldown
-current stays between 0.270 and 0.311 pC over the seven corners, within 7 % of
-the mean. The extremes are the skewed corners, fs_cold lowest and sf_hot
-highest. In the schematic sizing runs with five stages, a chain with
-L = 0.5 um on both device types spread by a factor of 1.21, and one with the
-long PMOS instead by 1.35.
+Short input pulses
+~~~~~~~~~~~~~~~~~~
 
-Most of the width comes from wiring. The layout brings every terminal up to a
-bank of met2 tracks, one track per net, with met3 risers between the NMOS and
-PMOS rows. The tracks stack in levels above the gate contacts. GR and GS take
-the first two levels beside VIN and VINB, whose tracks end before the
-drivers, and the four gates of each driver are joined by an li bar under one
-lane (see Overshoot below). Extraction gives D1 10 fF, D2, D3 and VINB 19 to
-23 fF, SETB 17 fF and RESETB 14 fF of wiring, while the input of a chain stage
-is about 7 fF of gate.
-On the schematic alone the same sizes give pulses of 0.15 to 0.35 ns, which
-miss every window. A change to the routing will therefore move the widths, and
-the sizing must be checked again on the extracted netlist.
+A pulse of VIN shorter than the chain either passes whole or is swallowed
+whole. A pulse is never cut in half, so the edge that leaves VIN in its final
+state always produces its own gate pulse.
+
+- The edge that ends a pulse re-arms its own detector at once. A VIN pulse
+  re-arms the detector of the opposite edge through fast edges only, and the
+  slow stage then holds the re-armed level for as long as a full pulse lasts.
+- The other gate's output re-arms the chain directly through the first stage.
+  A SETB pulse of any length pulls R1 high and cuts its NMOS stack, and
+  RESETB does the same to S1. So a first pulse that is strong enough to
+  move the latch has already re-armed the second.
+- The first pulse ends as soon as VIN returns. The second pulse then starts
+  at once, with its full width.
+
+The first generator shared one chain from VINB between the two gates, and the
+reset waited for a high pulse of VIN to pass three slow stages to D3. A pulse
+that the chain swallowed set the latch and never reset it (0.3 ns at tt,
+0.6 ns at ss_hot). The first trial of the new chains still had a band of
+widths where the set passed and the reset did not, 0.14 to 0.24 ns at ss_hot,
+because the re-arm had to swing VINB through MN0 before R1 could rise. The
+NAND in the first stage closed that band (doc/design_review.rst, DR-20).
 
 Sizes
 ~~~~~
 
 Every NMOS finger is 0.42 um wide and every PMOS finger 0.84 um wide. W is the
-total width. For the chain, k runs from 1 to 3 and D0 stands for VINB.
+total width.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 10 10 10 10 10 10 10
+   :widths: 16 14 10 10 10 10 10 10
 
    * - device
      - type
      - D
      - G
      - S
-     - B
      - W (um)
      - L (um)
      - nf
@@ -110,7 +104,6 @@ total width. For the chain, k runs from 1 to 3 and D0 stands for VINB.
      - pfet_01v8
      - VINB
      - VIN
-     - VDDL
      - VDDL
      - 6.72
      - 0.15
@@ -120,136 +113,142 @@ total width. For the chain, k runs from 1 to 3 and D0 stands for VINB.
      - VINB
      - VIN
      - VSSL
+     - 2.52
+     - 0.15
+     - 6
+   * - MP4 (S1)
+     - pfet_01v8
+     - S1
+     - VIN
+     - VDDL
+     - 6.72
+     - 0.15
+     - 8
+   * - MPA4
+     - pfet_01v8
+     - S1
+     - RESETB
+     - VDDL
+     - 1.68
+     - 0.15
+     - 2
+   * - MN4
+     - nfet_01v8
+     - S1
+     - VIN
+     - XS1
+     - 0.42
+     - 0.42
+     - 1
+   * - MNA4
+     - nfet_01v8
+     - XS1
+     - RESETB
      - VSSL
      - 1.26
-     - 0.39
+     - 0.15
      - 3
-   * - MP1 ... MP3
+   * - MP1 (R1)
      - pfet_01v8
-     - Dk
-     - D(k-1)
+     - R1
+     - VINB
      - VDDL
-     - VDDL
-     - 3.36
+     - 6.72
      - 0.15
-     - 4
-   * - MN1 ... MN3
-     - nfet_01v8
-     - Dk
-     - D(k-1)
-     - VSSL
-     - VSSL
-     - 0.84
-     - 0.42
+     - 8
+   * - MPA1
+     - pfet_01v8
+     - R1
+     - SETB
+     - VDDL
+     - 1.68
+     - 0.15
      - 2
-   * - MPS1
-     - pfet_01v8
-     - SETB
-     - VIN
-     - VDDL
-     - VDDL
-     - 0.84
-     - 0.15
-     - 1
-   * - MPS2
-     - pfet_01v8
-     - SETB
-     - D2
-     - VDDL
-     - VDDL
-     - 3.36
-     - 0.15
-     - 4
-   * - MNS1
+   * - MN1
      - nfet_01v8
-     - SETB
-     - VIN
-     - XS
-     - VSSL
-     - 2.52
-     - 0.15
-     - 6
-   * - MNS2
-     - nfet_01v8
-     - XS
-     - D2
-     - VSSL
-     - VSSL
-     - 2.52
-     - 0.15
-     - 6
-   * - MPR1
-     - pfet_01v8
-     - RESETB
+     - R1
      - VINB
-     - VDDL
-     - VDDL
+     - XR1
      - 0.84
+     - 0.5
+     - 2
+   * - MNA1
+     - nfet_01v8
+     - XR1
+     - SETB
+     - VSSL
+     - 1.26
      - 0.15
-     - 1
-   * - MPR2
+     - 3
+   * - MP5, MP6, MP2, MP3
      - pfet_01v8
-     - RESETB
-     - D3
-     - VDDL
+     - S2, S3, R2, R3
+     - S1, S2, R1, R2
      - VDDL
      - 3.36
      - 0.15
      - 4
-   * - MNR1
+   * - MN5, MN6, MN2, MN3
      - nfet_01v8
-     - RESETB
-     - VINB
-     - XR
-     - VSSL
-     - 2.52
-     - 0.15
-     - 6
-   * - MNR2
-     - nfet_01v8
-     - XR
-     - D3
-     - VSSL
-     - VSSL
-     - 2.52
-     - 0.15
-     - 6
-   * - MPGS
-     - pfet_01v8
-     - GS
-     - SETB
-     - VDDL
-     - VDDL
-     - 3.36
-     - 0.15
-     - 4
-   * - MNGS
-     - nfet_01v8
-     - GS
-     - SETB
-     - VSSL
+     - S2, S3, R2, R3
+     - S1, S2, R1, R2
      - VSSL
      - 1.68
      - 0.15
      - 4
-   * - MPGR
+   * - MPS1, MPR1
      - pfet_01v8
-     - GR
-     - RESETB
+     - SETB, RESETB
+     - VIN, VINB
      - VDDL
+     - 1.68
+     - 0.15
+     - 2
+   * - MPS2, MPR2
+     - pfet_01v8
+     - SETB, RESETB
+     - S3, R3
      - VDDL
      - 3.36
      - 0.15
      - 4
-   * - MNGR
+   * - MNS1, MNR1
      - nfet_01v8
-     - GR
-     - RESETB
+     - SETB, RESETB
+     - VIN, VINB
+     - XS, XR
+     - 2.52
+     - 0.15
+     - 6
+   * - MNS2, MNR2
+     - nfet_01v8
+     - XS, XR
+     - S3, R3
      - VSSL
+     - 2.52
+     - 0.15
+     - 6
+   * - MPGS, MPGR
+     - pfet_01v8
+     - GS, GR
+     - SETB, RESETB
+     - VDDL
+     - 3.36
+     - 0.15
+     - 4
+   * - MNGS, MNGR
+     - nfet_01v8
+     - GS, GR
+     - SETB, RESETB
      - VSSL
      - 1.68
      - 0.15
      - 4
+
+Every body is on its rail. The set chain's slow NMOS (0.42/0.42) is weaker
+than the reset chain's (0.84/0.5), because VIN from the bench's source
+drives S1 harder than MP0 drives R1 through VINB, and the two widths then
+stay within 4 % of each other at every corner.
 
 Pulse width windows
 -------------------

@@ -85,6 +85,10 @@ N 1950 300 1990 300 {lab=VY}
 C {lab_pin.sym} 1990 300 0 1 {name=l33 sig_type=std_logic lab=VY}
 N 1950 320 1990 320 {lab=N10}
 C {lab_pin.sym} 1990 320 0 1 {name=l34 sig_type=std_logic lab=N10}
+N 1950 -260 1990 -260 {lab=NR}
+C {lab_pin.sym} 1990 -260 0 1 {name=l90 sig_type=std_logic lab=NR}
+N 1950 340 1990 340 {lab=NS}
+C {lab_pin.sym} 1990 340 0 1 {name=l91 sig_type=std_logic lab=NS}
 C {latch_pair.sym} 2300 0 0 0 {name=xlatch}
 N 2150 -20 2110 -20 {lab=VX}
 C {lab_pin.sym} 2110 -20 0 0 {name=l35 sig_type=std_logic lab=VX}
@@ -148,7 +152,3 @@ C {iopin.sym} 100 -400 0 0 {name=p4 lab=VDDH sim_pinnumber=4}
 C {iopin.sym} 100 -360 0 0 {name=p5 lab=VSSH sim_pinnumber=5}
 C {ipin.sym} 100 -320 0 0 {name=p6 lab=HSG sim_pinnumber=6}
 C {opin.sym} 100 -280 0 0 {name=p7 lab=VOUT sim_pinnumber=7}
-N 1950 -260 1990 -260 {lab=NR}
-C {lab_pin.sym} 1990 -260 0 1 {name=l90 sig_type=std_logic lab=NR}
-N 1950 340 1990 340 {lab=NS}
-C {lab_pin.sym} 1990 340 0 1 {name=l91 sig_type=std_logic lab=NS}

@@ -256,7 +256,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MN1
-L=0.36
+L=0.5
 W=0.84
 nf=2
 mult=1
@@ -565,7 +565,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MN4
-L=0.3
+L=0.42
 W=0.42
 nf=1
 mult=1

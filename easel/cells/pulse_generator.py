@@ -20,7 +20,7 @@ def tables():
     # EDGE DETECTOR CHAINS
     # The set chain runs from VIN and the reset chain from VINB. A slow stage widens a pulse that re-arms its
     # detector and narrows one that times it, so a detector re-arms on any input pulse that could flip the latch.
-    for prefix, first, slow, other in (("S", "VIN", (0.42, 0.3, 1), "RESETB"), ("R", "VINB", (0.84, 0.36, 2), "SETB")):
+    for prefix, first, slow, other in (("S", "VIN", (0.42, 0.42, 1), "RESETB"), ("R", "VINB", (0.84, 0.5, 2), "SETB")):
         previous = first
         for stage in range(1, STAGES + 1):
             node = f"{prefix}{stage}"
