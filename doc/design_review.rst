@@ -363,14 +363,16 @@ Short pulses and close edges
 The landed block lost the second edge of short input pulses and answered a
 set that closely followed a reset too late. Both fail the delay row for an
 input pulse of any width, so the plan now gates them with a row of our own
-(``short_pulse_settle``). Before the repair was drawn, one fresh reading was
+(``short_pulse_settle``). When the repair was planned, one fresh reading was
 given the specification, the plan and a note of the intended changes (two
 edge detectors with chains of their own, an NMOS interlock between the NMOS
 diodes, the short-pulse bench), with the landed cells' netlists and the
 block's extracted netlist. It ran about 1,400 ngspice runs of its own on
 copies of that netlist, with its own schematic of the new generator and
-lumped capacitors for its wiring. Its findings are DR-20 to DR-24. DR-25 was
-found afterwards by a probe on the flip bench.
+lumped capacitors for its wiring. The first layout trials of the generator
+ran while it worked, and its findings went into the final sizes. Its
+findings are DR-20 to DR-24. DR-25 was found afterwards by a probe on the
+flip bench, and DR-26 by the fault run.
 
 .. list-table::
    :header-rows: 1
@@ -458,11 +460,11 @@ found afterwards by a probe on the flip bench.
    * - DR-25
      - A set after a redundant reset is slow or lost
      - Flip bench on the extracted cells, ss_hot, VSSH 0, HSG at VDDH, the
-       latch already in S0, GR then GS 0.84 ns wide: 2.35 ns from GS to VOUT
-       with GS 0.3 ns after GR, 2.95 ns at 0.5 ns, and no flip at 0.8 to
-       1.3 ns. On the extracted block at ss_hot, VSSH 0, HSG at VDDH, a
-       0.2 ns high runt from S0 followed by a high edge 1.0 or 1.5 ns later
-       settled 4.33 and 3.64 ns after that edge. The runt's full reset adds
+       latch already in S0, GR for the whole gap then GS 0.84 ns wide:
+       2.35 ns from GS to VOUT with GS 0.3 ns after GR, 2.95 ns at 0.5 ns,
+       and no flip at 0.8 to 1.3 ns. On the final extracted block at ss_hot,
+       VSSH 0, HSG at VDDH, a 0.2 ns high runt from S0 followed by a high
+       edge 1.0 or 1.5 ns later settled 3.13 and 2.97 ns after that edge. The runt's full reset adds
        to a latch already in S0, and the reset PMOS copies PM8 and PM9, which
        the interlock does not reach, still decay against the set.
      - serious
@@ -471,3 +473,15 @@ found afterwards by a probe on the flip bench.
        ``release1:case:short_pulse`` in ``signoff/pending``.
      - Not covered by a row. The runs are scratch decks named in
        ``doc/mux_level_shifter.rst``.
+   * - DR-26
+     - The doubled-mirror fault escaped every cmti row
+     - With the interlock, the fault copy with NM8 doubled kept every
+       cmti_high_rise margin within 5 mV of the clean block's, so the fault
+       run reported no catch.
+     - minor
+     - The fault's row is ``short_pulse_settle``, which the copy fails with
+       3.091 ns at ss_hot, VSSH 0 (clean block 2.365 ns). The plan's fault
+       table names a CMTI row, and the row now comes from simulation as the
+       plan's doubling method asks.
+     - The ``doubled_mirror`` [[fault]] of ``signoff/level_shifter.toml``
+       and ``doc/doubling.rst``.

@@ -159,3 +159,24 @@ passed``, so the doubled NM8 is caught by ``cmti_high_rise``. signoff gave
 -2.700 V at ss_hot_hv, with three of the seven corners below zero and the
 least of the others at 2.747 V. At those three corners VOUT is still low when
 the slew begins in high_rise_after.
+
+With the NMOS interlock
+-----------------------
+
+The NMOS interlock (``doc/mux_level_shifter.rst``) turns off the reset side's
+NMOS copies as soon as a set fires, so a doubled NM8 no longer holds VY down
+against the set that follows a reset. In the ``signoff run`` of 2026-12-22
+with the interlock, the fault copy with NM8 doubled kept every cmti_high_rise
+margin within 5 mV of the clean block's at all seven corners (2.244 V at
+ss_hot, 2.747 V at ss_hot_hv), so signoff reported that no item of
+``spec:cmti_high_rise`` went from pass to fail.
+
+The same copy fails the short-pulse row. ``signoff sim
+signoff/level_shifter.toml short_pulse --corner ss_hot,ss_hot_hv -j 4
+--samples 0`` on the patched tree gave 3.091 ns at ss_hot with VSSH 0 and
+2.796 ns at ss_hot_hv with VSSH 0, against 2.365 and 2.198 ns for the
+clean block in the same command on the clean tree, both on 2026-12-22. The
+slow case is a low VIN pulse from S1, where the set follows the reset at once.
+The fault's row is therefore ``short_pulse_settle``. The other seven
+doublings were not run again with the interlock, so the table above stands
+for the block before it.

@@ -493,60 +493,61 @@ resistance below). Every binding row is met at every corner.
      - energy, VSSH 0
      - energy, VSSH 5
    * - tt
-     - 1.676
-     - 0.937
-     - 0.909
-     - 0.682
-     - 22.4
-     - 27.7
+     - 1.482
+     - 0.932
+     - 1.045
+     - 0.820
+     - 16.5
+     - 19.7
    * - ss_hot
-     - 2.337
-     - 1.353
-     - 1.368
-     - 1.007
-     - 15.7
-     - 20.6
+     - 2.207
+     - 1.413
+     - 1.610
+     - 1.234
+     - 11.9
+     - 16.2
    * - ff_cold
-     - 1.380
-     - 0.743
-     - 0.684
-     - 0.514
-     - 36.0
-     - 41.2
-   * - sf_hot
-     - 1.878
-     - 1.140
-     - 1.109
-     - 0.850
-     - 18.3
-     - 23.5
-   * - fs_cold
-     - 1.579
-     - 0.826
-     - 0.794
-     - 0.573
-     - 31.2
-     - 36.5
-   * - ss_hot_hv
-     - 2.291
-     - 1.216
-     - 1.359
-     - 0.912
-     - 27.0
-     - 34.5
-   * - ss_cold_hv
-     - 1.898
-     - 1.015
-     - 1.169
-     - 0.807
+     - 1.145
+     - 0.692
+     - 0.783
+     - 0.606
      - 28.5
-     - 35.9
+     - 27.7
+   * - sf_hot
+     - 1.746
+     - 1.148
+     - 1.266
+     - 1.006
+     - 14.1
+     - 17.4
+   * - fs_cold
+     - 1.363
+     - 0.800
+     - 0.918
+     - 0.698
+     - 22.1
+     - 23.7
+   * - ss_hot_hv
+     - 2.127
+     - 1.263
+     - 1.580
+     - 1.124
+     - 20.0
+     - 25.1
+   * - ss_cold_hv
+     - 1.684
+     - 1.055
+     - 1.377
+     - 1.015
+     - 19.2
+     - 26.2
 
 The worst delay is the rising edge inside the select's release window at
-ss_hot with VSSH at 0, 2.337 ns against the 2.5 ns row. The extracted pulses
-are 0.40 to 0.97 ns long (``doc/pulse_generator.rst``), against 0.15 to
-0.35 ns on the schematic, so the energy grew to 15.7 to 41.2 pJ and the
-stretch row stays missed by 3 to 8 times.
+ss_hot with VSSH at 0, 2.207 ns against the 2.5 ns row (2.337 ns before the
+NMOS interlock and the new pulse generator). The extracted pulses are 0.41 to
+1.02 ns long (``doc/pulse_generator.rst``), against 0.15 to 0.35 ns on the
+schematic, so the energy is 11.9 to 28.5 pJ and the stretch row stays missed
+by 2.4 to 6 times.
 
 .. list-table:: CMTI at 50 V/ns, plateau 1.5 V (margins in V, delays in ns)
    :header-rows: 1
@@ -567,69 +568,73 @@ stretch row stays missed by 3 to 8 times.
      - 2.498
      - 2.499
      - 2.498
-     - 2.496
-     - 1.542
-     - 0.993
+     - 2.498
+     - 1.641
+     - 1.136
    * - ss_hot
-     - 2.235
      - 2.247
      - 2.248
      - 2.248
      - 2.248
-     - 2.244
-     - 2.275
-     - 1.482
+     - 2.248
+     - 2.248
+     - 2.422
+     - 1.699
    * - ff_cold
      - 2.749
      - 2.749
      - 2.748
      - 2.749
      - 2.748
-     - 2.746
-     - 1.215
-     - 0.738
+     - 2.748
+     - 1.242
+     - 0.845
    * - sf_hot
-     - 2.246
-     - 2.247
      - 2.248
      - 2.248
      - 2.248
-     - 2.245
-     - 1.803
-     - 1.170
+     - 2.248
+     - 2.248
+     - 2.248
+     - 1.871
+     - 1.326
    * - fs_cold
      - 2.749
      - 2.749
      - 2.748
      - 2.749
      - 2.748
-     - 2.746
-     - 1.463
-     - 0.868
+     - 2.749
+     - 1.498
+     - 1.001
    * - ss_hot_hv
-     - 2.745
+     - 2.748
      - 2.748
      - 2.747
      - 2.748
      - 2.747
-     - 2.743
-     - 2.190
-     - 1.457
+     - 2.748
+     - 2.307
+     - 1.674
    * - ss_cold_hv
      - 2.749
-     - 2.748
+     - 2.749
      - 2.748
      - 2.749
      - 2.748
-     - 2.747
-     - 1.761
-     - 1.257
+     - 2.749
+     - 1.824
+     - 1.463
 
 The margins sit within 15 mV of vfloat / 2, so VOUT barely moves through any
 slew, as on the schematic. At 200 V/ns (stretch rows) the least margin is
-2.230 V (high rise, ss_hot). Over the 40 mismatch samples at tt the four
-margins stay between 2.4977 and 2.4987 V, with a spread of at most 0.3 mV
-between the least and the greatest sample of a row.
+2.240 V. Over the 40 mismatch samples at tt the four margins stay between
+2.4977 and 2.4987 V, with a spread of at most 0.4 mV between the least and
+the greatest sample of a row. The tightest cmti figure is the delay after a
+falling slew at ss_hot, 2.422 ns. A set 5 ns after the slew must first pull
+DS back from VDDH, and it was 2.73 ns with the first cut of the new
+generator, whose set pulse at ss_hot was 0.84 ns. The chains were lengthened
+until it held (``doc/pulse_generator.rst``).
 
 .. list-table:: Stress and interface (V)
    :header-rows: 1
@@ -640,50 +645,126 @@ between the least and the greatest sample of a row.
      - gate stress
      - drain above VDDH
    * - tt
-     - 0.951
+     - 0.959
      - -0.118
-     - -0.027
+     - -0.019
    * - ss_hot
-     - 1.421
-     - 0.147
+     - 1.434
+     - 0.106
      - 0.008
    * - ff_cold
-     - 0.560
+     - 0.569
      - -0.588
-     - -0.140
+     - -0.123
    * - sf_hot
-     - 1.618
-     - 0.173
-     - -0.218
+     - 1.626
+     - 0.157
+     - -0.221
    * - fs_cold
-     - 0.505
+     - 0.510
      - -0.604
-     - -0.058
+     - -0.051
    * - ss_hot_hv
-     - 0.456
+     - 0.468
      - -0.638
-     - -0.033
+     - -0.034
    * - ss_cold_hv
-     - 0.645
+     - 0.658
      - -0.614
-     - -0.253
+     - -0.233
 
 The drain stress row is held by the set pulldown MS, whose drain sits at VDDH
-less the diode's Vsg while VSSH is parked at 5 V (10.04 V at ss_hot_hv). The
+less the diode's Vsg while VSSH is parked at 5 V. The
 gate stress stretch row is missed where vfloat is 5 V or more, through the
 receiver's MN2, whose gate N1 overshoots VDDH as HSG rises (6.14 V gate to
 source at ss_hot_hv), as on the schematic. The thin-oxide gate drivers of the
-pulse generator reach 2.01 V at fs_cold through their own capacitance
-(``doc/pulse_generator.rst``), above the 1.95 V rating, but the receiver's
-figure is the worse one and is the one printed. In the block, GS and GR peak
-at 2.007 and 2.008 V in the transfer run at fs_cold with VSSH 0 (measures
-added to a copy of that run's deck, 2026-12-22), so the wires from the
-generator to the pulldowns add nothing measurable. The stress rule reads a thick
+pulse generator reached 2.01 V at fs_cold through their own capacitance in
+the first generator (``doc/pulse_generator.rst``, not run again for the
+present one), above the 1.95 V rating, but the receiver's figure is the
+worse one and is the one printed. The stress rule reads a thick
 device by polarity on both diffusions, because Magic lists the two diffusions
 of a symmetric device in either order.
 
+Short pulses
+~~~~~~~~~~~~
+
+``short_pulse_settle`` is met at every corner and both VSSH values. The
+figure is the longest time from VIN's last edge to VOUT within 10 % of VIN's
+rail, over the bench's 16 widths from 0.05 to 2 ns, both HSG levels.
+
+.. list-table:: Settle time after a pulse (ns)
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - corner
+     - high pulse, VSSH 0
+     - low pulse, VSSH 0
+     - high pulse, VSSH 5
+     - low pulse, VSSH 5
+   * - tt
+     - 1.114
+     - 1.600
+     - 0.899
+     - 1.366
+   * - ss_hot
+     - 1.640
+     - 2.365
+     - 1.363
+     - 1.962
+   * - ff_cold
+     - 0.816
+     - 1.188
+     - 0.665
+     - 1.035
+   * - sf_hot
+     - 1.304
+     - 2.044
+     - 1.102
+     - 1.731
+   * - fs_cold
+     - 0.977
+     - 1.431
+     - 0.776
+     - 1.178
+   * - ss_hot_hv
+     - 1.620
+     - 2.198
+     - 1.274
+     - 1.799
+   * - ss_cold_hv
+     - 1.444
+     - 1.784
+     - 1.172
+     - 1.497
+
+The low pulse from S1 binds everywhere: the reset flips the latch, and the
+set that follows must flip it back while the reset's PMOS copies still
+decay. The worst is 2.365 ns at ss_hot with VSSH 0. A high pulse from S0
+settles sooner at every corner.
+
+The flip bench gives the same case with ideal gate pulses. With 0.84 ns
+pulses at ss_hot and HSG at VDDH, a GS that follows a GR from S1 by 0.3, 0.5,
+0.8, 1.0 and 1.3 ns reached VOUT in 0, 0, 1.610, 1.680 and 1.648 ns with VSSH
+at 0, and in 0, 1.135, 1.445, 1.378 and 1.257 ns with VSSH at 5 (``signoff sim
+signoff/level_shifter.toml flip --corner ss_hot --at vssh=0,5 --at
+gap=0.3,0.5,0.8,1.0,1.3 --at width=0.84``, 2026-12-22). A zero means that
+VOUT never fell, because the cut reset did not flip the latch.
+
+A set that follows a reset on a latch that is already in S0 is slower, and
+it is not covered by a row (``doc/design_review.rst``, DR-25). A first form
+of the flip bench, started from S0 with GR lasting the whole gap, gave 2.347
+and 2.945 ns for gaps of 0.3 and 0.5 ns and no flip at 0.8 to 1.3 ns. On the
+final block, a 0.2 ns high runt from S0 followed by a high edge 1.0 ns later
+settled 3.13 ns after that edge with HSG at VDDH and 2.73 ns with HSG at VSSH
+(settle as the short-pulse bench takes it, a scratch deck on the extracted
+block of the datasheet's run at ss_hot, VSSH 0, 2026-12-22). Runts of 0.15
+and 0.25 ns, and gaps of 0.3 to 1.5 ns, gave 1.67 to 2.97 ns.
+
 Wire resistance
 ~~~~~~~~~~~~~~~
+
+The figures of this subsection were taken on the layout before the NMOS
+interlock and the present pulse generator, and were not run again.
 
 The plan extracts the block with wire resistance. With ``parasitics = "rc"``
 Magic gives 23,796 resistors, of which 12,318 sit on VSSH among 532 nodes and

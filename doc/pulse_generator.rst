@@ -82,6 +82,69 @@ widths where the set passed and the reset did not, 0.14 to 0.24 ns at ss_hot,
 because the re-arm had to swing VINB through MN0 before R1 could rise. The
 NAND in the first stage closed that band (doc/design_review.rst, DR-20).
 
+The extracted generator was swept on a 10 ps grid of input pulse widths from
+0.04 to 0.40 ns, and at 0.5, 0.7, 1.0, 1.5 and 2 ns, for both polarities, with
+the pulldowns as the load as in the bench below. A gate counts as having
+fired when it passes vdd / 2. These were scratch decks on the netlist of
+``signoff sim signoff/level_shifter.toml pulse -j 7 --samples 0`` (final
+layout, 2026-12-22), one run a width. ss_hot_hv gives the figures of
+ss_hot.
+
+.. list-table:: Extracted generator, input pulses (ns)
+   :header-rows: 1
+   :widths: 14 14 14 18 14 26
+
+   * - corner
+     - high pulse swallowed up to
+     - high pulse passes both from
+     - shortest GR after a GS
+     - low pulse GR swallowed up to
+     - low pulse, GS alone (GR swallowed)
+   * - tt
+     - 0.12
+     - 0.13
+     - 0.287
+     - 0.14
+     - 0.09 to 0.14
+   * - ss_hot
+     - 0.19
+     - 0.20
+     - 0.442
+     - 0.19
+     - 0.10 to 0.19
+   * - ff_cold
+     - 0.09
+     - 0.10
+     - 0.267
+     - 0.11
+     - 0.07 to 0.11
+   * - sf_hot
+     - 0.13
+     - 0.14
+     - 0.465
+     - 0.16
+     - 0.10 to 0.16
+   * - fs_cold
+     - 0.11
+     - 0.13
+     - 0.0 (0.12 ns, see below)
+     - 0.12
+     - 0.07 to 0.12
+   * - ss_cold_hv
+     - 0.18 (0.19 fires GR alone)
+     - 0.20
+     - 0.647
+     - 0.24
+     - 0.14 to 0.24
+
+No pulse of either polarity fires its first gate without the second, but one.
+At fs_cold a 0.12 ns high pulse lifts GS past vdd / 2 for 7 ps and GR not at
+all, far below the 0.18 ns ideal pulse that flips the latch there. A low pulse
+that is too short to fire GR still re-arms the set chain, so GS fires alone.
+That pulse only confirms the state that VOUT already holds. The second pulse
+after a passed first one is at least 0.267 ns long, against the shortest
+flipping ideal pulses of the windows' derivation (0.14 to 0.28 ns).
+
 Sizes
 ~~~~~
 
@@ -404,12 +467,15 @@ through, and that idle high, and each of these must fail.
 Results
 -------
 
-The extracted figures come from
-``signoff sim signoff/level_shifter.toml pulse -j 2 --samples 0``, run on
-2026-12-22 with the layout of the overshoot change below. It extracts the layout, runs the seven corners of the
-configuration and judges each window row at its own corner. Every row is met.
-The charge column is the wider of the two pulses times the pulldown current
-of the windows table.
+The extracted figures come from the ``signoff run
+signoff/level_shifter.toml`` of 2026-12-22 with the present generator. The
+delay rows are met at every corner, and 12 of the 14 width windows. The two
+ss_cold_hv windows are missed by 8 %, because the chains were lengthened
+until the block's delay after a falling slew held at ss_hot (2.422 ns
+against 2.5 ns), and with the shorter chains that gave every window
+(0.84 ns at ss_hot) it read 2.731 ns there. The windows are stretch rows,
+and the binding row comes first. The charge column is the wider of the two
+pulses times the pulldown current of the windows table.
 
 .. list-table:: Extracted
    :header-rows: 1
@@ -424,56 +490,56 @@ of the windows table.
      - charge (pC)
    * - tt
      - tt, 27 C, 1.80 V
-     - 0.588
-     - 0.586
-     - 0.117
-     - 0.179
-     - 0.297
+     - 0.605
+     - 0.620
+     - 0.146
+     - 0.247
+     - 0.313
    * - ss_hot
      - ss, 125 C, 1.60 V
-     - 0.975
-     - 0.945
-     - 0.183
-     - 0.263
-     - 0.289
+     - 0.997
+     - 1.017
+     - 0.234
+     - 0.371
+     - 0.302
    * - ff_cold
      - ff, -40 C, 1.95 V
-     - 0.396
-     - 0.405
-     - 0.086
-     - 0.137
-     - 0.295
+     - 0.411
+     - 0.422
+     - 0.104
+     - 0.185
+     - 0.307
    * - sf_hot
      - sf, 125 C, 1.60 V
      - 0.777
-     - 0.773
-     - 0.132
-     - 0.207
-     - 0.311
+     - 0.794
+     - 0.165
+     - 0.284
+     - 0.318
    * - fs_cold
      - fs, -40 C, 1.95 V
-     - 0.468
-     - 0.466
-     - 0.108
-     - 0.158
-     - 0.270
+     - 0.493
+     - 0.505
+     - 0.134
+     - 0.218
+     - 0.291
    * - ss_hot_hv
      - ss, 125 C, 1.60 V
-     - 0.975
-     - 0.945
-     - 0.183
-     - 0.263
-     - 0.289
+     - 0.997
+     - 1.017
+     - 0.234
+     - 0.371
+     - 0.302
    * - ss_cold_hv
      - ss, -40 C, 1.60 V
-     - 0.830
-     - 0.839
-     - 0.184
-     - 0.295
-     - 0.304
+     - 0.930
+     - 0.935
+     - 0.234
+     - 0.412
+     - 0.338
 
-The schematic figures of the same sizes come from
-``signoff sim signoff/level_shifter.toml pulse --schematic -j 4 --samples 0``,
+The schematic figures below are of the first generator and were not run
+again for the present one. They come from ``signoff sim signoff/level_shifter.toml pulse --schematic -j 4 --samples 0``,
 run on 2026-12-22 with the cells in the kit's full device format (drain and
 source junctions included). On the schematic only the two delay rows are met.
 
@@ -552,6 +618,9 @@ rising edge at every corner. GS rises from 10 to 90 % in 67 to 114 ps.
 
 Overshoot
 ~~~~~~~~~
+
+This subsection and the next were written for the first generator, with one
+shared chain, and their runs were not made again for the present one.
 
 Both gates reach vdd and overshoot where SETB or RESETB rises at the end of
 the pulse, which couples into GS or GR through the driver's own gate-drain
@@ -648,6 +717,12 @@ those runs.
 
 Extracted sizing
 ----------------
+
+The trials below sized the first generator. The present one took its chain
+lengths from the same trials and was tuned on the extracted netlist in a
+few more steps: the slow NMOS of each chain's first stage was lengthened
+until delay_rise_after_slew held at ss_hot, which costs the two ss_cold_hv
+windows (see Results).
 
 The first layout, drawn from the schematic sizing with eleven chain stages,
 gave pulses 3.5 times longer than the schematic, and the reset delay failed

@@ -50,3 +50,11 @@ def test_wiring_matches_the_block():
     del placed["xpulse"]
     expected = {name: ["VDDH" if net == "HSG" else net for net in nets] for name, nets in placed.items()}
     assert flip == expected
+
+
+# GS crosses vdd/2 at 90.5 ns, 0.5 ns after GR, with the bench's default gap and width.
+@pytest.mark.parametrize("latch, delay", [("close_scripted_latch_pair.spice", 1.2), ("lost_set_latch_pair.spice", 19.5)])
+def test_set_after_reset_reads_its_delay(bench, tmp_path, latch, delay):
+    status, figures = simulate(bench, latch, tmp_path)
+    assert status == 0
+    assert figures["delay_set_after_reset_ns"] == pytest.approx(delay, abs=0.01)
