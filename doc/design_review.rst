@@ -431,8 +431,8 @@ flip bench, and DR-26 by the fault run.
        one corner's band, and a CI list around the corners' own pulse widths
        (0.3 to 0.8 ns) missed them all.
      - serious
-     - CI runs 16 widths with 20 to 40 ps steps over the re-arm band (0.05 to
-       0.25 ns) and the widths where the full sweeps found each corner's
+     - CI runs 12 widths, with 40 ps steps over the re-arm band (0.06 to
+       0.22 ns) and the widths where the full sweep found each corner's
        slowest settle. The sweeps run outside CI on a 10 ps grid from 0.04 to
        0.40 ns on the generator and on the block.
      - The width list of ``xschem/tb_short_pulse.sch`` and the sweeps in

@@ -323,13 +323,13 @@ parameters vdd, vfloat and vssh) gives VIN one pulse at 5 ns, with 40 ps
 edges and its width taken at vdd / 2, from rest in the state before it: a
 high pulse from S0 or a low pulse from S1, each with HSG held at VSSH and at
 VDDH throughout, as it would be for a pulse much shorter than its own lag.
-It runs 16 widths from 0.05 to 2 ns for each of the four cases, each its own
+It runs 12 widths from 0.06 to 2 ns for each of the four cases, each its own
 transient of 30 ns from an operating point set by ``.ic``. VOUT has left
 VIN's state once it passes 10 % of vfloat from VIN's final rail, and the
 settle time runs from VIN's last edge to VOUT's last crossing of that level.
 It is zero when VOUT never crossed, and a VOUT that ends the run outside the
 band reads the rest of the run (about 23 ns). The deck prints
-``settle_ns`` (the worst of all 64 runs), the worst of each polarity, one
+``settle_ns`` (the worst of all 48 runs), the worst of each polarity, one
 line per run, and ``excursion_v``, the deepest excursion of VOUT toward the
 other rail. It fails the run when VIN has no second edge or VOUT is not in
 its state before the pulse. The 50 ps step ceiling moved no settle time by

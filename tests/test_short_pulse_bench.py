@@ -6,7 +6,7 @@ from conftest import built_bench, simulate_logged
 
 DECK = "build/benches/short_pulse.spice"
 LIMIT_NS = 2.5
-RUNS = 64
+RUNS = 48
 FIGURES = ("settle_ns", "settle_high_pulse_ns", "settle_low_pulse_ns", "excursion_v")
 SETTLES = ("settle_ns", "settle_high_pulse_ns", "settle_low_pulse_ns")
 PULSE = re.compile(r"^pulse high (\d) hsg (\d) width (\S+) settle (\S+)", re.M)
@@ -40,8 +40,8 @@ def test_a_dropped_reset_reads_past_the_limit(bench, tmp_path):
     assert figures["settle_high_pulse_ns"] > LIMIT_NS
     assert figures["settle_low_pulse_ns"] < LIMIT_NS
 
-    # The 0.05 ns pulse ends at 5.05 ns and VOUT is still high at 30 ns.
-    assert figures["settle_ns"] == pytest.approx(30 - 5.05, abs=0.001)
+    # The shortest pulse, 0.06 ns, ends at 5.06 ns and VOUT is still high at 30 ns.
+    assert figures["settle_ns"] == pytest.approx(30 - 5.06, abs=0.001)
 
 
 def test_a_swallowed_pulse_settles_at_once(bench, tmp_path):

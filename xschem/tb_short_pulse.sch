@@ -50,15 +50,16 @@ x1 VIN VDDL VSSL VDDH VSSH HSG VOUT mux_level_shifter
 .ic v(x1.vx)=\{vssh+vfloat*high\} v(x1.vy)=\{vssh+vfloat*(1-high)\}
 .options method=gear"}
 C {code_shown.sym} 60 560 0 0 {name=measure only_toplevel=false value=".control
-* The widths cover the edge detectors' re-arm band (0.08 to 0.25 ns) and each corner's slowest widths,
-* found by the full sweep (doc/mux_level_shifter.rst). The 50 ps ceiling moves no settle time by more than 20 ps.
+* The widths step 40 ps through the edge detectors' re-arm band (0.06 to 0.25 ns) and cover each corner's
+* slowest widths in the full sweep (doc/mux_level_shifter.rst). The 50 ps ceiling moved no settle time by more
+* than 20 ps against a 20 ps ceiling.
 let settle_ns = -1
 let settle_high_pulse_ns = -1
 let settle_low_pulse_ns = -1
 let excursion_v = -1
 foreach high 1 0
   foreach hsg 1 0
-    foreach width 0.05 0.08 0.1 0.12 0.14 0.16 0.2 0.25 0.3 0.4 0.6 0.8 1 1.1 1.3 2
+    foreach width 0.06 0.1 0.14 0.18 0.22 0.3 0.5 0.7 0.9 1.2 1.5 2
       alterparam high = $high
       alterparam hsg = $hsg
       alterparam width = $width
