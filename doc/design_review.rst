@@ -433,8 +433,9 @@ flip bench, and DR-26 by the fault run.
      - serious
      - CI runs 12 widths, with 40 ps steps over the re-arm band (0.06 to
        0.22 ns) and the widths where the full sweep found each corner's
-       slowest settle. The sweeps run outside CI on a 10 ps grid from 0.04 to
-       0.40 ns on the generator and on the block.
+       slowest settle. The sweeps run outside CI, the generator on a
+       10 ps grid from 0.04 to 0.40 ns and the block on a 10 ps grid from
+       0.04 to 0.30 ns and a 50 ps grid from 0.35 to 1.5 ns, with 2 ns.
      - The width list of ``xschem/tb_short_pulse.sch`` and the sweeps in
        ``doc/mux_level_shifter.rst``.
    * - DR-23

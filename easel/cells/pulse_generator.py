@@ -2,7 +2,6 @@ from ..array import array, chain
 from ..stack import stack, label_ports
 
 STAGES = 3      # inverters in each edge detector's chain
-SLOW = (1,)     # stages whose falling edge is slow; the others are fast both ways
 
 
 def tables():
@@ -18,21 +17,17 @@ def tables():
     put(pmos, ("VINB", "VIN", "VDDL"), 6.72, 0.15, 8)
 
     # EDGE DETECTOR CHAINS
-    # The set chain runs from VIN and the reset chain from VINB. A slow stage widens a pulse that re-arms its
-    # detector and narrows one that times it, so a detector re-arms on any input pulse that could flip the latch.
+    # Stage 1 is a NAND of the chain's input and the other gate's output, so a gate that fires re-arms the other
+    # detector at once. Its long NMOS falls slowly and holds the re-armed level for as long as a full pulse.
     for prefix, first, slow, other in (("S", "VIN", (0.42, 0.42, 1), "RESETB"), ("R", "VINB", (0.84, 0.5, 2), "SETB")):
-        previous = first
-        for stage in range(1, STAGES + 1):
-            node = f"{prefix}{stage}"
-            if stage in SLOW:
-                put(nmos, (node, previous, f"X{node}"), *slow)
-                put(nmos, (f"X{node}", other, "VSSL"), 1.26, 0.15, 3)
-                put(pmos, (node, previous, "VDDL"), 6.72, 0.15, 8)
-                put(pmos, (node, other, "VDDL"), 1.68, 0.15, 2)
-            else:
-                put(nmos, (node, previous, "VSSL"), 1.68, 0.15, 4)
-                put(pmos, (node, previous, "VDDL"), 3.36, 0.15, 4)
-            previous = node
+        put(nmos, (f"{prefix}1", first, f"X{prefix}1"), *slow)
+        put(nmos, (f"X{prefix}1", other, "VSSL"), 1.26, 0.15, 3)
+        put(pmos, (f"{prefix}1", first, "VDDL"), 6.72, 0.15, 8)
+        put(pmos, (f"{prefix}1", other, "VDDL"), 1.68, 0.15, 2)
+        for stage in range(2, STAGES + 1):
+            node, previous = f"{prefix}{stage}", f"{prefix}{stage - 1}"
+            put(nmos, (node, previous, "VSSL"), 1.68, 0.15, 4)
+            put(pmos, (node, previous, "VDDL"), 3.36, 0.15, 4)
 
     # EDGE GATES: SETB = NAND(VIN, S3), RESETB = NAND(VINB, R3)
     for out, first, late, middle in (("SETB", "VIN", f"S{STAGES}", "XS"), ("RESETB", "VINB", f"R{STAGES}", "XR")):
