@@ -688,13 +688,16 @@ of a symmetric device in either order.
 Short pulses
 ~~~~~~~~~~~~
 
-``short_pulse_settle`` is met at every corner and both VSSH values. The
-figure is the longest time from VIN's last edge to VOUT within 10 % of VIN's
-rail, over the bench's 16 widths from 0.05 to 2 ns, both HSG levels.
+Every pulse settles within the 2.5 ns of ``short_pulse_settle`` at every
+corner and both VSSH values. The full sweep ran the bench's deck from the
+``signoff run`` below, with its width list replaced by 52 widths (10 ps steps
+from 0.04 to 0.30 ns, 50 ps steps from 0.35 to 1.5 ns, and 2 ns), each case
+in its own ngspice run, on 2026-12-22. The table gives the worst settle time
+of each polarity, with the width (ns) and HSG level that set it.
 
-.. list-table:: Settle time after a pulse (ns)
+.. list-table:: Settle time after a pulse, full sweep (ns)
    :header-rows: 1
-   :widths: 16 14 14 14 14
+   :widths: 14 20 20 20 20
 
    * - corner
      - high pulse, VSSH 0
@@ -702,45 +705,49 @@ rail, over the bench's 16 widths from 0.05 to 2 ns, both HSG levels.
      - high pulse, VSSH 5
      - low pulse, VSSH 5
    * - tt
-     - 1.114
-     - 1.600
-     - 0.899
-     - 1.366
+     - 1.114 (2, VDDH)
+     - 1.612 (0.75, VSSH)
+     - 0.910 (0.7, VDDH)
+     - 1.385 (0.75, VDDH)
    * - ss_hot
-     - 1.640
-     - 2.365
-     - 1.363
-     - 1.962
+     - 1.640 (2, VDDH)
+     - 2.407 (1.2, VSSH)
+     - 1.365 (0.85, VDDH)
+     - 2.001 (1.2, VDDH)
    * - ff_cold
-     - 0.816
-     - 1.188
-     - 0.665
-     - 1.035
+     - 0.817 (1.5, VDDH)
+     - 1.200 (0.55, VSSH)
+     - 0.671 (0.5, VDDH)
+     - 1.073 (0.5, VDDH)
    * - sf_hot
-     - 1.304
-     - 2.044
-     - 1.102
-     - 1.731
+     - 1.304 (2, VDDH)
+     - 2.068 (0.95, VSSH)
+     - 1.107 (0.9, VDDH)
+     - 1.753 (0.95, VDDH)
    * - fs_cold
-     - 0.977
-     - 1.431
-     - 0.776
-     - 1.178
+     - 0.977 (2, VDDH)
+     - 1.431 (2, VDDH)
+     - 0.776 (0.4, VDDH)
+     - 1.180 (0.65, VDDH)
    * - ss_hot_hv
-     - 1.620
-     - 2.198
-     - 1.274
-     - 1.799
+     - 1.620 (2, VDDH)
+     - 2.234 (1.2, VSSH)
+     - 1.286 (0.85, VDDH)
+     - 1.799 (0.8, VDDH)
    * - ss_cold_hv
-     - 1.444
-     - 1.784
-     - 1.172
-     - 1.497
+     - 1.444 (2, VDDH)
+     - 1.784 (2, VDDH)
+     - 1.189 (0.7, VDDH)
+     - 1.517 (0.7, VDDH)
 
-The low pulse from S1 binds everywhere: the reset flips the latch, and the
+The low pulse from S1 binds everywhere. The reset flips the latch, and the
 set that follows must flip it back while the reset's PMOS copies still
-decay. The worst is 2.365 ns at ss_hot with VSSH 0. A high pulse from S0
-settles sooner at every corner.
+decay. The worst is 2.407 ns at ss_hot with VSSH 0, for a 1.2 ns low pulse
+with HSG at VSSH. Pulses of 0.30 ns and less settle within 1.70 ns at every
+corner, and no width of the 10 ps band leaves VOUT in the wrong state. The
+``signoff run`` itself, with the 16 widths that the bench had then, gave
+2.365 ns at ss_hot with VSSH 0. CI now runs the 12 widths of the bench,
+which include 1.2 ns.
 
 The flip bench gives the same case with ideal gate pulses. With 0.84 ns
 pulses at ss_hot and HSG at VDDH, a GS that follows a GR from S1 by 0.3, 0.5,
