@@ -130,8 +130,8 @@ Two conditions set the sizes.
   eight times the pulldown current so that it pulls VX through the latch PMOS.
 
 The schematic's pulses are short. The pulse generator's width comes mostly
-from wiring (``doc/pulse_generator.rst``), so on the schematic it is 0.15 to
-0.35 ns against 0.40 to 0.99 ns extracted. The floating side is sized to flip
+from wiring (``doc/pulse_generator.rst``), so on the schematic the first
+generator gave 0.15 to 0.35 ns against 0.40 to 0.99 ns extracted. The floating side is sized to flip
 on the schematic's pulses, which costs gain and energy. The extracted block
 will have pulses about 2.8 times longer, and that margin can then be traded
 back for energy on the extracted netlist.
@@ -545,8 +545,8 @@ resistance below). Every binding row is met at every corner.
 The worst delay is the rising edge inside the select's release window at
 ss_hot with VSSH at 0, 2.207 ns against the 2.5 ns row (2.337 ns before the
 NMOS interlock and the new pulse generator). The extracted pulses are 0.41 to
-1.02 ns long (``doc/pulse_generator.rst``), against 0.15 to 0.35 ns on the
-schematic, so the energy is 11.9 to 28.5 pJ and the stretch row stays missed
+1.02 ns long (``doc/pulse_generator.rst``), about 2.8 times the schematic's,
+so the energy is 11.9 to 28.5 pJ and the stretch row stays missed
 by 2.4 to 6 times.
 
 .. list-table:: CMTI at 50 V/ns, plateau 1.5 V (margins in V, delays in ns)

@@ -400,19 +400,17 @@ naming that corner alone. They are stretch rows until the benches of the
 whole shifter fix the width.
 
 With the new least charge every window runs from about half of its maximum
-to the maximum, and every extracted width lies inside its window. The tightest edge is the maximum at
-ss_cold_hv, where the reset width of 0.839 ns is 2.5 % below 0.86 ns. The
-tt widths of 0.586 and 0.588 ns are just below the plan's first cut (0.6 to
-1 ns), because the window at tt ends at 0.66 ns.
+to the maximum. Every extracted width of the present generator lies inside its
+window but the two at ss_cold_hv, 0.930 and 0.935 ns against 0.86 ns (see
+Results for why).
 
-The pulse alone costs 4.1 to 4.9 pJ at these widths (the charge times
-5 V + 2 vfloat), highest at ss_cold_hv, so the 5 pJ energy row leaves 0.1 to
-0.95 pJ for the latch, the mirrors and the low side. Even at Q_min the pulse
-would cost 2.2 to 2.5 pJ. The low side takes 0.33 to 0.49 pJ per transition
-from VDDL on the extracted netlist, so at ss_cold_hv and ff_cold the pulse
-and the low side together already pass 5 pJ, and ss_hot_hv comes to 4.97 pJ.
-That figure is the bench's VDDL source current integrated over each edge and
-averaged over the two edges.
+The pulse alone costs 4.2 to 5.4 pJ at the present widths (the charge times
+5 V + 2 vfloat), highest at ss_cold_hv, so the 5 pJ energy row leaves at most
+0.8 pJ for the latch, the mirrors and the low side, and nothing at
+ss_cold_hv. Even at Q_min the pulse would cost 2.2 to 2.5 pJ. With the first
+generator the low side took 0.33 to 0.49 pJ per transition from VDDL on the
+extracted netlist (the bench's VDDL source current integrated over each edge
+and averaged over the two edges), and that was not measured again.
 
 Two rows bind. VIN at vdd / 2 to the gate at vdd / 2 may take at most 0.5 ns
 for each edge at every corner, which is the 0.25 ns for the input inverter and
