@@ -44,17 +44,18 @@ share a run.
    * - short_pulse
      - 7 corners at VSSH 0 and 5, on the block's extraction
      - 14
-     - 64 transients of 30 ns, SHORTTIME at ss_hot
+     - 48 transients of 30 ns, 78 to 121 s (93 s at ss_hot, VSSH 0)
    * - doubled_mirror fault
-     - cmti_high_rise at 7 corners on the faulted copy
-     - 7
-     - as cmti
+     - short_pulse_settle_ss_hot on the faulted copy (ss_hot, VSSH 0)
+     - 1
+     - as short_pulse
    * - all
      -
-     - 143
+     - 137
      -
 
-The hsg, transfer and cmti times of this table were taken on 2026-12-22 by
+The short_pulse times are each run's deck to its log in the 2-core CI run
+below (two runs at a time on two cores). The hsg, transfer and cmti times of this table were taken on 2026-12-22 by
 rerunning the decks of a ``signoff run`` with ngspice, one thread each, while
 two or three other decks ran. The hsg ceiling was raised from 100 to 500 ns
 after we compared the two at ss_hot, fs_cold, ff_cold and sf_hot: no threshold
@@ -107,46 +108,64 @@ was not stamped.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 30 16 16 18 20
 
    * - step
      - 8 cores
      - 2 cores
      - 2 cores, HSG ceiling 500 ns
+     - 2 cores, short pulses (2026-12-22)
    * - venv and pip
      - not stamped
      - 17
      - 9
+     - 5
    * - build (make all)
      - 5
      - 5
      - 4
-   * - pytest (242 tests)
+     - 4
+   * - pytest
      - 50
      - 77
      - 53
+     - 44 (255 tests)
    * - guard-ring check
      - 4
      - 7
      - 5
+     - 3
    * - signoff drc, lvs, pex
      - 15, 3, 3
      - 24, 25, 25
      - 18, 10, 10
+     - 8, 22, 22
    * - signoff spec
      - 637
      - 2248
      - 1542
+     - 1625
    * - signoff faults
      - 142
      - 348
      - 275
+     - 97
    * - whole run
      - 884 and the venv
      - 2704 (45.1 min)
      - 1891 (31.5 min)
+     - 1778 (29.6 min)
 
-CI ends in 31.5 minutes on 2 cores, under the 45-minute aim. The spec step
+With the short-pulse rows, CI ends in 29.6 minutes on 2 cores, under the
+45-minute aim. That run was ``taskset -c 0,1 bash .ci/run`` on a fresh clone
+of main at the commit that set the bench's 12 widths, with an empty HOME, while
+scratch simulations of ours ran pinned to the other six cores. The 14
+short_pulse runs took 78 to 121 s each, about 11 minutes of the two cores,
+yet the spec step grew by only 83 s against the earlier run, so the other
+runs went faster in this one. They were not timed apart. The doubled_mirror
+fault now runs one short_pulse simulation instead of seven cmti runs, so the
+faults step fell from 275 to 97 s. Before the short-pulse
+rows, CI ended in 31.5 minutes on 2 cores. The spec step
 takes four fifths of it. The first 2-core run took 45.1 minutes, of which the
 HSG ceiling should account for about 4.5 (47 runs at about 11.5 s less each,
 two at a time). The rest of the difference was not measured apart. The
