@@ -86,9 +86,14 @@ echo delay_reset_ns = $&delay_reset_ns
 * SET JUST AFTER A RESET, from GS to VOUT's last crossing, past the run when VOUT ends low
 let after_edge = -1
 let after_out = -1
+let after_final = -1
 meas tran after_edge when v(gs)=$&gate_half rise=3
 meas tran after_out when output=$&half cross=LAST from=90n
 meas tran after_final find output at=109.9n
+if after_edge lt 0
+  echo flip bench: GS has no edge after the close GR
+  quit 1
+end
 let delay_set_after_reset_ns = 0
 if after_out gt after_edge
   let delay_set_after_reset_ns = 1e9*(after_out - after_edge)

@@ -82,8 +82,15 @@ foreach high 1 0
       if $high eq 0
         let level = 0.9*span
       end
-      let before = -1
+      * A find that cannot run keeps its start value and fails the run.
+      let before = -1e9
+      let final = -1e9
       meas tran before find output at=4.9n
+      meas tran final find output at=29.9n
+      if (before lt -1e8) or (final lt -1e8)
+        echo short pulse bench: VOUT could not be read, width $width
+        quit 1
+      end
       let stale = (before gt level)
       if $high eq 0
         let stale = (before lt level)
@@ -94,8 +101,6 @@ foreach high 1 0
       end
 
       * SETTLE TIME after the last edge, past the limit when VOUT ends outside the band
-      let final = -1
-      meas tran final find output at=29.9n
       let away = (final gt level)
       if $high eq 0
         let away = (final lt level)
