@@ -9,7 +9,7 @@ CELLS = guard_ring_nfet guard_ring_pfet pmos_mirror_group latch_pair \
 # A block's schematic places the cells' own symbols, and its layout places their bare forms.
 BLOCKS = mux_level_shifter
 
-BENCHES = hsg_receiver pulse_generator transfer flip cmti short_pulse
+BENCHES = hsg_receiver pulse_generator transfer flip cmti short_pulse double_pulse
 
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
