@@ -35,10 +35,10 @@ and the latch pair were set for the MUX shifter (``doc/mux_level_shifter.rst``).
      - 183.8
      - 45.7
    * - nmos_mirror_group
-     - nfet_g5v0d10v5 diode (W 1.68, 4 fingers) and two outputs (each W 6.72, 16 fingers), all L 0.5, in the isolated p-well of a tub with its p+ ring. OUT2's device takes its source from S2 (body on VSSH) and stands in an island of its own, so the pattern is DAA(B x 16)AAD|D(C x 16)D
-     - IN OUT1 OUT2 S2 VSSH VDDH
-     - 481.5
-     - 142.3
+     - nfet_g5v0d10v5 diode (W 1.68, 4 fingers), OUT1 and OUT2 (each W 6.72, 16 fingers), OUT3 (W 1.68, L 1, 4 fingers) and the clamp MG from IN to VSSH with its gate on CLAMP (W 0.84, 2 fingers), all others L 0.5, in the isolated p-well of a tub with its p+ ring. OUT2's device takes its source from S2 (body on VSSH) and stands in an island of its own, as does MG, so the pattern is DAA(B x 8)EEEE(B x 8)AAD|D(C x 16)D|DFFD
+     - IN OUT1 OUT2 OUT3 CLAMP S2 VSSH VDDH
+     - 638.8
+     - 184.6
    * - latch_pair
      - cross-coupled inverters (each device W 1.68, 4 fingers, PMOS L 0.5 and NMOS L 2), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
      - VX VY VDDH VSSH

@@ -45,13 +45,17 @@ share a run.
      - 7 corners at VSSH 0 and 5, on the block's extraction
      - 14
      - 48 transients of 30 ns, 78 to 121 s (93 s at ss_hot, VSSH 0)
+   * - double_pulse
+     - 7 corners at VSSH 0 and 5, on the block's extraction
+     - 14
+     - 36 transients of 30 ns, 68.7 s at ss_hot, VSSH 0 (``signoff sim``, one thread, alone)
    * - doubled_mirror fault
-     - short_pulse_settle_ss_hot on the faulted copy (ss_hot, VSSH 0)
-     - 1
+     - none in CI, it runs with ``--release`` only (``doc/doubling.rst``)
+     - 0
      - as short_pulse
    * - all
      -
-     - 137
+     - 150
      -
 
 The short_pulse times are each run's deck to its log in the 2-core CI run

@@ -374,6 +374,16 @@ ran while it worked, and its findings went into the final sizes. Its
 findings are DR-20 to DR-24. DR-25 was found afterwards by a probe on the
 flip bench, and DR-26 by the fault run.
 
+The repair of DR-25 adds a release clamp to each NMOS diode. Before it was
+drawn, one fresh reading was given the specification, the plan and a note of
+the change with the sizes tried, and the extracted netlists of the block. It
+added the clamps as devices to copies of that netlist and ran about 1,100
+cases, each with and without them: single pulses, runt-then-edge cases,
+the cmti deck at 50 V/ns at every corner, slews after close edges, a drain
+imbalance at 200 V/ns and 10 mismatch samples at tt, all with VSSH at 0. It
+did not run VSSH at 5, the cmti deck at 200 V/ns, power-up from mid-rail or
+the rc extraction. Its findings are DR-27 and DR-28.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 16 34 8 24 18
@@ -463,17 +473,26 @@ flip bench, and DR-26 by the fault run.
      - Flip bench on the extracted cells, ss_hot, VSSH 0, HSG at VDDH, the
        latch already in S0, GR for the whole gap then GS 0.84 ns wide:
        2.35 ns from GS to VOUT with GS 0.3 ns after GR, 2.95 ns at 0.5 ns,
-       and no flip at 0.8 to 1.3 ns. On the final extracted block at ss_hot,
-       VSSH 0, HSG at VDDH, a 0.2 ns high runt from S0 followed by a high
-       edge 1.0 or 1.5 ns later settled 3.13 and 2.97 ns after that edge. The runt's full reset adds
-       to a latch already in S0, and the reset PMOS copies PM8 and PM9, which
-       the interlock does not reach, still decay against the set.
+       and no flip at 0.8 to 1.3 ns. On the block of the short-pulse repair
+       at ss_hot, VSSH 0, HSG at VDDH, a 0.2 ns high runt from S0 followed by
+       a high edge 1.0 ns later settled 3.132 ns after that edge
+       (``double_pulse`` bench). The runt's set is too short to flip the
+       latch and its reset is full. GS then starts as GR ends, the reset
+       PMOS diode DR recovers slowly (3.3 V, 1 ns after GR), and its feed ME
+       holds NR near 1.0 V for several ns, so NM8 and NM9 hold VY down.
      - serious
-     - None yet. A single pulse never makes this case, so
-       ``short_pulse_settle`` does not cover it, and it stands open under
-       ``release1:case:short_pulse`` in ``signoff/pending``.
-     - Not covered by a row. The runs are scratch decks named in
-       ``doc/mux_level_shifter.rst``.
+     - Each NMOS group has a release clamp MG (W 0.84, L 0.5) from its diode
+       to VSSH, with its gate on the latch node that stands where the
+       group's pulse would put it (VY for NS, VX for NR). A real edge meets
+       its clamp off, and a redundant pulse meets it on. The same case now
+       settles in 2.306 ns, with the latch PMOS of DR-28. Tried and dropped
+       on the extracted netlist: a PMOS interlock between DS and DR (2.93 to
+       3.33 ns, and slower single pulses), MF doubled (2.98 ns), MF larger
+       on the set side only (edges lost), and a PMOS pull-up on each PMOS
+       diode gated by the far latch node (2.58 to 2.73 ns, but the set after
+       a real reset slowed to 2.73 ns, because the pull-up cut the firing
+       side's own tail while the latch was mid-flip).
+     - ``double_pulse_settle``, every corner, VSSH 0 and 5.
    * - DR-26
      - The doubled-mirror fault escaped every cmti row
      - With the interlock, the fault copy with NM8 doubled kept every
@@ -486,3 +505,49 @@ flip bench, and DR-26 by the fault run.
        plan's doubling method asks.
      - The ``doubled_mirror`` [[fault]] of ``signoff/level_shifter.toml``
        and ``doc/doubling.rst``.
+   * - DR-27
+     - The clamps switch off the interlock after a flip
+     - From the reading of the release clamps, on the extracted netlist with
+       the clamps added as devices: ss_hot, S1, HSG at VSSH, a 0.6 ns low
+       VIN pulse, then VSSH rising at 200 V/ns 5 ns after the last edge,
+       with extra capacitance from DR to VSSL. The block without clamps
+       kept its state up to about 16 fF, and with the clamps it flipped at
+       12 fF (about 10 fF held). The mirror case (S0, a high pulse, the
+       capacitance on DS) fell the same way. After a flip the newly clamped
+       diode sits at 0 V, so its MF no longer drains the other diode, whose
+       tail then pulls the high latch node down by up to 0.21 V for several
+       ns. With no added capacitance every margin moved by less than 1 mV,
+       at rest the tolerance did not move, and no row fails.
+     - minor
+     - None yet. The reading suggests taking MF's gate from a node that the
+       clamp does not touch (a small PMOS output into a diode of its own).
+       The wider latch PMOS of DR-28 was not run on this case.
+     - Not covered by a row. The imbalance sweep of
+       ``release1:study:cmti_sweep`` must run this history.
+   * - DR-28
+     - An unboosted set from rest stood at the limit
+     - ss_hot, VSSH 0, HSG at VDDH, S0, a runt of 0.05 to 0.15 ns that the
+       generator swallows whole and a high edge 0.6 to 2.5 ns later: 2.44
+       to 2.45 ns from that edge to the 90 % band with or without the
+       clamps, on the netlist of the reading. On the laid-out block with the
+       clamps' wiring (3.7 fF more on VY) it was 2.537 ns. The transfer
+       bench reads this set at VOUT's half swing only.
+     - serious
+     - The latch PMOS MP1 and MP2 are W 2.52 (4 fingers of 0.63), up from
+       1.68, so that the latch finishes a flip that the pulse has started.
+       On the laid-out block the case now settles in 2.376 ns at ss_hot,
+       VSSH 0, and delay_rise there fell from 2.207 to 2.104 ns, while
+       delay_fall rose from 1.610 to 1.657 ns.
+     - ``double_pulse_settle`` (its swallowed-runt cases).
+   * - DR-29
+     - The doubled-mirror fault escapes every row again
+     - With the release clamps and the wider latch PMOS, the fault copy with
+       NM8 doubled gave 2.365 ns on ``short_pulse_settle_ss_hot`` (clean
+       2.016 ns). None of the eight doublings, run on the clean block's
+       netlist at ss_hot, failed the short-pulse, runt-then-edge or cmti rows.
+     - minor
+     - A listed miss, with its margins in ``doc/doubling.rst``. The fault runs
+       with ``--release`` only, so it holds the release. The design is not
+       weakened to catch it.
+     - The ``doubled_mirror`` [[fault]] of ``signoff/level_shifter.toml``
+       (``release = true``).

@@ -180,3 +180,92 @@ slow case is a low VIN pulse from S1, where the set follows the reset at once.
 The fault's row is therefore ``short_pulse_settle``. The other seven
 doublings were not run again with the interlock, so the table above stands
 for the block before it.
+
+With the release clamps
+-----------------------
+
+The release clamps and the wider latch PMOS (``doc/mux_level_shifter.rst``)
+made every close-edge case faster, and the fault copy no longer fails a row.
+In the ``signoff run`` of 2026-12-22 with the clamps, the copy with NM8
+doubled gave 2.365 ns on ``short_pulse_settle_ss_hot``, where the clean block
+gave 2.016 ns, so signoff reported no catch.
+
+We then ran all eight doublings on the clean block's extracted netlist from
+that run, each by repeating the extracted device lines of one copy in a
+copy of the netlist (so the layout's extra wiring is left out), at ss_hot,
+with the run decks of that ``signoff run``. Settle times are in ns and
+margins in V.
+
+.. list-table:: Doublings with the release clamps, ss_hot, VSSH 0
+   :header-rows: 1
+   :widths: 10 15 15 18 18 24
+
+   * - doubled
+     - short_pulse settle
+     - double_pulse settle
+     - least cmti margin, 50 V/ns
+     - least cmti margin, 200 V/ns
+     - delay_rise_after_slew, 50 V/ns
+   * - none
+     - 2.016
+     - 2.376
+     - 2.248
+     - 2.240
+     - 2.331
+   * - PM3
+     - 1.811
+     - 2.037
+     - 2.248
+     - 2.241
+     - 1.998
+   * - PM4
+     - 1.980
+     - 2.413
+     - 2.248
+     - 2.240
+     - 2.362
+   * - PM8
+     - 2.157
+     - 2.383
+     - 2.248
+     - 2.240
+     - 2.337
+   * - PM9
+     - 2.014
+     - 2.383
+     - 2.248
+     - 2.240
+     - 2.337
+   * - NM3
+     - 2.020
+     - 2.093
+     - 2.248
+     - 2.241
+     - 2.019
+   * - NM4
+     - 2.034
+     - 2.451
+     - 2.248
+     - 2.240
+     - 2.403
+   * - NM8
+     - 2.297
+     - 2.399
+     - 2.248
+     - 2.241
+     - 2.349
+   * - NM9
+     - 2.048
+     - 2.399
+     - 2.248
+     - 2.241
+     - 2.350
+
+At ff_cold and 200 V/ns every doubling kept its margins within 0.4 mV of the
+clean block's 2.745 V. No doubling fails a row of the block, so the
+doubled_mirror fault stands as a listed miss with these margins. It stays in
+``signoff/level_shifter.toml`` and runs with ``--release``, where it fails and
+holds the release. The design is not weakened to catch it. A row on the cmti
+bench with a drain imbalance (its ``wire`` parameter) could catch it, and
+that axis belongs to the study of ``release1:study:cmti_sweep``
+(``doc/design_review.rst``, DR-27).

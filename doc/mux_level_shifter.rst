@@ -109,8 +109,16 @@ group's MF pulls NR down and the reset group's pulls NS down. When one side
 fires, its NMOS diode rises and MF turns off the other side's NMOS copies at
 once, instead of leaving them to decay against the new edge. The two MF form
 a cross-coupled pair with a loop gain of a quarter, so it does not latch, and
-at rest each NMOS diode sits 20 to 30 mV lower. The PTAC shifter can be drawn from the same cells by leaving out
-xmux, xreceiver and the extra devices.
+at rest each NMOS diode sits 20 to 30 mV lower.
+
+Each NMOS group also has a release clamp MG (W 0.84, L 0.5) from its diode
+to VSSH. Its gate is the latch node that stands where the group's own pulse
+would put it: VY for the set diode NS and VX for the reset diode NR. A real
+edge therefore meets its own clamp off. A redundant pulse (a reset with the
+latch already in S0, say) meets it on, and the clamp pulls that diode's
+decaying current down before the next edge. At rest the clamped diode sits
+at 0 V and the other at about 0.34 V. The PTAC shifter can be drawn from the
+same cells by leaving out xmux, xreceiver and the extra devices.
 
 Sizing
 ------
@@ -128,6 +136,10 @@ Two conditions set the sizes.
   extra drive. The latch is therefore sized against the unboosted copy. The
   latch NMOS are long (L 2) so that PM3 can lift VY past them, and NM3 carries
   eight times the pulldown current so that it pulls VX through the latch PMOS.
+  At ss_hot an unboosted set ends its pulse with VX low and VY still near
+  VSSH, and the latch PMOS finishes the flip, so they are W 2.52 (they were
+  1.68, and the unboosted set then took 2.537 ns to the 90 % band at ss_hot,
+  VSSH 0).
 
 The schematic's pulses are short. The pulse generator's width comes mostly
 from wiring (``doc/pulse_generator.rst``), so on the schematic the first
@@ -199,9 +211,15 @@ that the generator gives there.
      - 1
      - 4
      - 1/2
+   * - nmos_mirror_group
+     - MG, release clamp
+     - 0.84
+     - 0.5
+     - 2
+     -
    * - latch_pair
      - MP1, MP2
-     - 1.68
+     - 2.52
      - 0.5
      - 4
      -
@@ -226,8 +244,8 @@ doc/figures/render_layout.py build/gds/mux_level_shifter.gds
 doc/figures/mux_level_shifter.png`` (KLayout, wells, diffusion, poly and
 metals only).
 
-The block is one flat cell of 111.9 um by 74.7 um (8362.7 um2). The floating
-domain sits in one deep n-well tub of 110.8 um by 47.2 um, closed by an n-well
+The block is one flat cell of 111.9 um by 81.1 um (9079.0 um2). The floating
+domain sits in one deep n-well tub of 110.8 um by 49.7 um, closed by an n-well
 ring with n+ taps at VDDH. The floating cells are drawn bare, with their rows
 and rings but without tubs of their own, and stand in three rows inside it:
 
@@ -261,7 +279,7 @@ Every port is a pin in the top cell (VIN, VDDL and VSSL on the pulse
 generator, VDDH on the tub ring, VSSH on a p+ ring, HSG and VOUT on their
 cells' risers). VX, VY, SEL, VA, VB, DS, DR, NS and NR carry text labels.
 The block passes both DRC decks, LVS and extraction in ``signoff run
-signoff/level_shifter.toml``, and our guard-ring check finds 338 transistors
+signoff/level_shifter.toml``, and our guard-ring check finds 402 transistors
 in their rings and one tub (``make check-guard-rings``).
 
 Benches
@@ -493,61 +511,63 @@ resistance below). Every binding row is met at every corner.
      - energy, VSSH 0
      - energy, VSSH 5
    * - tt
-     - 1.482
-     - 0.932
-     - 1.045
-     - 0.820
-     - 16.5
-     - 19.7
+     - 1.418
+     - 0.910
+     - 1.089
+     - 0.825
+     - 18.3
+     - 21.8
    * - ss_hot
-     - 2.207
-     - 1.413
-     - 1.610
-     - 1.234
-     - 11.9
-     - 16.2
+     - 2.104
+     - 1.368
+     - 1.657
+     - 1.245
+     - 12.8
+     - 16.9
    * - ff_cold
-     - 1.145
-     - 0.692
-     - 0.783
-     - 0.606
-     - 28.5
-     - 27.7
+     - 1.101
+     - 0.683
+     - 0.822
+     - 0.612
+     - 31.8
+     - 33.3
    * - sf_hot
-     - 1.746
-     - 1.148
-     - 1.266
-     - 1.006
-     - 14.1
-     - 17.4
+     - 1.665
+     - 1.122
+     - 1.315
+     - 1.012
+     - 15.6
+     - 19.6
    * - fs_cold
-     - 1.363
-     - 0.800
-     - 0.918
-     - 0.698
-     - 22.1
-     - 23.7
+     - 1.318
+     - 0.777
+     - 0.969
+     - 0.702
+     - 25.4
+     - 26.9
    * - ss_hot_hv
-     - 2.127
-     - 1.263
-     - 1.580
-     - 1.124
-     - 20.0
-     - 25.1
+     - 2.063
+     - 1.228
+     - 1.661
+     - 1.131
+     - 22.8
+     - 27.7
    * - ss_cold_hv
-     - 1.684
-     - 1.055
-     - 1.377
-     - 1.015
-     - 19.2
-     - 26.2
+     - 1.654
+     - 1.035
+     - 1.441
+     - 1.028
+     - 23.0
+     - 27.6
 
 The worst delay is the rising edge inside the select's release window at
-ss_hot with VSSH at 0, 2.207 ns against the 2.5 ns row (2.337 ns before the
-NMOS interlock and the new pulse generator). The extracted pulses are 0.41 to
-1.02 ns long (``doc/pulse_generator.rst``), about 2.8 times the schematic's,
-so the energy is 11.9 to 28.5 pJ and the stretch row stays missed
-by 2.4 to 6 times.
+ss_hot with VSSH at 0, 2.104 ns against the 2.5 ns row (2.207 ns with the
+latch PMOS at W 1.68 and no clamps, 2.337 ns before the NMOS interlock and the
+new pulse generator). The extracted pulses are 0.41 to 1.02 ns long
+(``doc/pulse_generator.rst``), about 2.8 times the schematic's, so the energy
+is 12.8 to 33.3 pJ and the stretch row stays missed by 2.6 to 6.7 times. The
+clamps and the wider latch PMOS together raised it by 0.7 to 5.6 pJ at each
+point. We did not run them apart.
 
 .. list-table:: CMTI at 50 V/ns, plateau 1.5 V (margins in V, delays in ns)
    :header-rows: 1
@@ -568,27 +588,27 @@ by 2.4 to 6 times.
      - 2.498
      - 2.499
      - 2.498
-     - 2.498
-     - 1.641
-     - 1.136
+     - 2.499
+     - 1.589
+     - 1.197
    * - ss_hot
-     - 2.247
      - 2.248
      - 2.248
      - 2.248
      - 2.248
      - 2.248
-     - 2.422
-     - 1.699
+     - 2.248
+     - 2.331
+     - 1.782
    * - ff_cold
      - 2.749
      - 2.749
-     - 2.748
+     - 2.747
      - 2.749
+     - 2.747
      - 2.748
-     - 2.748
-     - 1.242
-     - 0.845
+     - 1.213
+     - 0.898
    * - sf_hot
      - 2.248
      - 2.248
@@ -596,8 +616,8 @@ by 2.4 to 6 times.
      - 2.248
      - 2.248
      - 2.248
-     - 1.871
-     - 1.326
+     - 1.790
+     - 1.381
    * - fs_cold
      - 2.749
      - 2.749
@@ -605,8 +625,8 @@ by 2.4 to 6 times.
      - 2.749
      - 2.748
      - 2.749
-     - 1.498
-     - 1.001
+     - 1.485
+     - 1.078
    * - ss_hot_hv
      - 2.748
      - 2.748
@@ -614,8 +634,8 @@ by 2.4 to 6 times.
      - 2.748
      - 2.747
      - 2.748
-     - 2.307
-     - 1.674
+     - 2.268
+     - 1.778
    * - ss_cold_hv
      - 2.749
      - 2.749
@@ -623,15 +643,16 @@ by 2.4 to 6 times.
      - 2.749
      - 2.748
      - 2.749
-     - 1.824
-     - 1.463
+     - 1.804
+     - 1.538
 
 The margins sit within 15 mV of vfloat / 2, so VOUT barely moves through any
 slew, as on the schematic. At 200 V/ns (stretch rows) the least margin is
 2.240 V. Over the 40 mismatch samples at tt the four margins stay between
-2.4977 and 2.4987 V, with a spread of at most 0.4 mV between the least and
+2.4976 and 2.4987 V, with a spread of at most 0.1 mV between the least and
 the greatest sample of a row. The tightest cmti figure is the delay after a
-falling slew at ss_hot, 2.422 ns. A set 5 ns after the slew must first pull
+falling slew at ss_hot, 2.331 ns (2.422 ns before the clamps and the wider
+latch PMOS). A set 5 ns after the slew must first pull
 DS back from VDDH, and it was 2.73 ns with the first cut of the new
 generator, whose set pulse at ss_hot was 0.84 ns. The chains were lengthened
 until it held (``doc/pulse_generator.rst``).
@@ -647,7 +668,7 @@ until it held (``doc/pulse_generator.rst``).
    * - tt
      - 0.959
      - -0.118
-     - -0.019
+     - -0.018
    * - ss_hot
      - 1.434
      - 0.106
@@ -659,15 +680,15 @@ until it held (``doc/pulse_generator.rst``).
    * - sf_hot
      - 1.626
      - 0.157
-     - -0.221
+     - -0.220
    * - fs_cold
      - 0.510
      - -0.604
-     - -0.051
+     - -0.050
    * - ss_hot_hv
      - 0.468
      - -0.638
-     - -0.034
+     - -0.033
    * - ss_cold_hv
      - 0.658
      - -0.614
@@ -757,15 +778,76 @@ signoff/level_shifter.toml flip --corner ss_hot --at vssh=0,5 --at
 gap=0.3,0.5,0.8,1.0,1.3 --at width=0.84``, 2026-12-22). A zero means that
 VOUT never fell, because the cut reset did not flip the latch.
 
-A set that follows a reset on a latch that is already in S0 is slower, and
-it is not covered by a row (``doc/design_review.rst``, DR-25). A first form
-of the flip bench, started from S0 with GR lasting the whole gap, gave 2.347
-and 2.945 ns for gaps of 0.3 and 0.5 ns and no flip at 0.8 to 1.3 ns. On the
-final block, a 0.2 ns high runt from S0 followed by a high edge 1.0 ns later
-settled 3.13 ns after that edge with HSG at VDDH and 2.73 ns with HSG at VSSH
-(settle as the short-pulse bench takes it, a scratch deck on the extracted
-block of the datasheet's run at ss_hot, VSSH 0, 2026-12-22). Runts of 0.15
-and 0.25 ns, and gaps of 0.3 to 1.5 ns, gave 1.67 to 2.97 ns.
+Runt then edge
+~~~~~~~~~~~~~~
+
+A runt can pass a first pulse too short to flip the latch and then a full
+second pulse, which is redundant, because the latch already stands where it
+puts it. The edge that follows must then get past that pulse's decaying
+diodes. The ``double_pulse`` bench (``xschem/tb_double_pulse.sch``) starts
+from rest, moves VIN away for a runt of 0.15, 0.2 or 0.25 ns, brings it back,
+and 0.6, 1 or 1.5 ns later moves it to the other level for good, for both
+polarities with HSG held at either rail. Its row ``double_pulse_settle``
+holds the time from that last edge to VOUT within 10 % of its rail to 2.5 ns
+at every corner and both VSSH values. Before the release clamps, a 0.2 ns
+high runt from S0 and an edge 1.0 ns later settled 3.132 ns after that edge
+at ss_hot, VSSH 0, HSG at VDDH (``signoff sim signoff/level_shifter.toml
+double_pulse --corner ss_hot --at vssh=0``, 2026-12-22), and the row failed
+at ss_hot, ss_hot_hv and sf_hot (``doc/design_review.rst``, DR-25).
+
+.. list-table:: Settle time after a runt and an edge (ns, with runt, gap and HSG)
+   :header-rows: 1
+   :widths: 14 22 22 22 20
+
+   * - corner
+     - high runt, VSSH 0
+     - low runt, VSSH 0
+     - high runt, VSSH 5
+     - low runt, VSSH 5
+   * - tt
+     - 1.419 (0.15, 1, VDDH)
+     - 1.130 (0.25, 1, VDDH)
+     - 1.130 (0.25, 0.6, VDDH)
+     - 0.941 (0.2, 1, VDDH)
+   * - ss_hot
+     - 2.376 (0.15, 1.5, VDDH)
+     - 1.920 (0.15, 1, VDDH)
+     - 1.753 (0.2, 0.6, VDDH)
+     - 1.425 (0.15, 1, VDDH)
+   * - ff_cold
+     - 1.090 (0.15, 1.5, VDDH)
+     - 0.848 (0.15, 0.6, VDDH)
+     - 0.866 (0.25, 0.6, VDDH)
+     - 0.702 (0.15, 0.6, VDDH)
+   * - sf_hot
+     - 1.744 (0.15, 1, VDDH)
+     - 1.512 (0.15, 1, VDDH)
+     - 1.513 (0.25, 0.6, VSSH)
+     - 1.192 (0.15, 0.6, VDDH)
+   * - fs_cold
+     - 1.283 (0.2, 1.5, VDDH)
+     - 1.001 (0.2, 1, VDDH)
+     - 0.966 (0.2, 0.6, VDDH)
+     - 0.809 (0.15, 0.6, VDDH)
+   * - ss_hot_hv
+     - 2.317 (0.15, 1.5, VDDH)
+     - 1.938 (0.15, 1, VDDH)
+     - 1.614 (0.2, 0.6, VDDH)
+     - 1.307 (0.2, 1, VDDH)
+   * - ss_cold_hv
+     - 1.825 (0.15, 1.5, VDDH)
+     - 1.621 (0.2, 1, VDDH)
+     - 1.388 (0.25, 0.6, VSSH)
+     - 1.185 (0.2, 1, VDDH)
+
+The figures are from the ``signoff run`` of this section. The binding case
+is a 0.15 ns runt, which the generator swallows whole at ss_hot, so the last
+edge is a lone unboosted set from rest with HSG at VDDH (DR-28). The
+redundant-reset case of DR-25 (0.2 ns runt, 1 ns gap) now settles in
+2.306 ns at ss_hot, VSSH 0. We compared the bench once with a second
+simulation: a deck of our own with the same three edges on the block of
+DR-25, stepped at 5 ps at most and read from its written waveform, gave
+3.140 ns where the bench (50 ps ceiling) gave 3.132 ns.
 
 Wire resistance
 ~~~~~~~~~~~~~~~

@@ -46,18 +46,25 @@ def per_device(value, what, nets):
     return given
 
 
-def mirror(layout, cell_name, name, w, l, fingers, diode, outputs, rail, pattern=None, sources=None):
+def mirror(layout, cell_name, name, w, l, fingers, diode, outputs, rail, pattern=None, sources=None, others=None):
     """diode is the input net; outputs lists the output nets. Devices are lettered A (diode), B, C, E, ...
 
     w (a device's total width), l and fingers are each one value for all devices or a mapping by net or letter.
     sources maps an output to a source net of its own. The rail's devices are interdigitated about the middle,
     and each output with its own source follows them, in output order, in an island of its own.
+    others maps a name to the (drain, gate, source) of a device outside the mirror, which is sized by that name
+    and drawn last in an island of its own.
     """
-    if not outputs or len(outputs) >= len(LETTERS):
-        raise DrawError(f"a mirror group takes 1 to {len(LETTERS) - 1} outputs, not {len(outputs)}")
+    others = dict(others or {})
+    if not outputs or len(outputs) + len(others) >= len(LETTERS):
+        raise DrawError(f"a mirror group takes 1 to {len(LETTERS) - 1} outputs and other devices, "
+                        f"not {len(outputs) + len(others)}")
     if len({diode, rail, *outputs}) != len(outputs) + 2:
         raise DrawError(f"the diode {diode}, rail {rail} and outputs {', '.join(outputs)} must all differ")
-    nets = dict(zip(LETTERS, [diode, *outputs]))
+    clash = [other for other in others if other in (diode, rail, *outputs)]
+    if clash:
+        raise DrawError(f"another device is named {clash[0]}, a net of the mirror")
+    nets = dict(zip(LETTERS, [diode, *outputs, *others]))
 
     # SOURCES
     sources = dict(sources or {})
@@ -66,7 +73,8 @@ def mirror(layout, cell_name, name, w, l, fingers, diode, outputs, rail, pattern
             raise DrawError(f"a source is given for {net}, which is not an output of the group")
         if source in (diode, net):
             raise DrawError(f"{net} cannot take its source from {source}")
-    devices = {letter: (net, diode, sources.get(net, rail)) for letter, net in nets.items()}
+    devices = {letter: others[net] if net in others else (net, diode, sources.get(net, rail))
+               for letter, net in nets.items()}
 
     # SIZES
     counts = per_device(fingers, "fingers", nets)
@@ -77,14 +85,16 @@ def mirror(layout, cell_name, name, w, l, fingers, diode, outputs, rail, pattern
     lengths = per_device(l, "L", nets)
 
     # PATTERN
-    own = [letter for letter in nets if devices[letter][2] != rail]
-    shared = [letter for letter in nets if letter not in own]
+    apart = [letter for letter in nets if nets[letter] in others]
+    own = [letter for letter in nets if devices[letter][2] != rail and letter not in apart]
+    shared = [letter for letter in nets if letter not in own + apart]
     if pattern is None:
-        pattern = GAP.join([centred(shared, counts), *[island(letter, counts[letter]) for letter in own]])
+        pattern = GAP.join([centred(shared, counts), *[island(letter, counts[letter]) for letter in own + apart]])
     drawn = {letter: pattern.count(letter) for letter in nets} if isinstance(pattern, str) else counts
     if drawn != counts:
         raise DrawError(f"pattern {pattern!r} does not give each device its fingers {counts}")
 
     order = [rail, diode, *outputs]
     order += [source for source in dict.fromkeys(sources.values()) if source not in order]
+    order += [net for net in dict.fromkeys(net for device in others.values() for net in device) if net not in order]
     return array(layout, cell_name, name, widths, lengths, pattern, devices, order)

@@ -9,7 +9,7 @@ PORTS = {
     "guard_ring_pfet": {"D", "G", "S", "B"},
     "pmos_mirror_group": {"IN", "OUT1", "OUT2", "OUT3", "S2", "VDDH"},
     "latch_pair": {"VX", "VY", "VDDH", "VSSH"},
-    "nmos_mirror_group": {"IN", "OUT1", "OUT2", "OUT3", "S2", "VSSH", "VDDH"},
+    "nmos_mirror_group": {"IN", "OUT1", "OUT2", "OUT3", "CLAMP", "S2", "VSSH", "VDDH"},
     "mux_pair": {"VX", "VY", "SEL", "SELB", "VA", "VB", "P5", "N5", "P10", "N10", "VDDH", "VSSH"},
     "output_buffer": {"VX", "VY", "VOUT", "VDDH", "VSSH"},
     "hsg_receiver": {"HSG", "SEL", "SELB", "VDDH", "VSSH"},

@@ -90,3 +90,29 @@ def test_odd_count_on_an_own_source_is_refused(layout, count):
 def test_bad_finger_mapping_is_refused(layout, fingers):
     with pytest.raises(DrawError):
         group(layout, fingers)
+
+
+def clamped(layout):
+    sizes = {"IN": 4, "OUT1": 4, "OUT2": 4, "OUT3": 4, "CLAMP": 2}
+    return mirror(layout, "group", "pfet_g5v0d10v5", sizes, 1, sizes, "IN", OUTPUTS, "VDDH",
+                  others={"CLAMP": ("IN", "CLAMP", "VDDH")})
+
+
+def test_other_device_stands_last_in_its_own_island(layout):
+    row = clamped(layout)
+    *_rest, other = islands(row)
+    real = [finger for finger in other if not finger.dummy]
+    assert len(real) == 2
+    assert {finger.gate for finger in real} == {"CLAMP"}
+    assert {net for finger in real for net in (finger.left, finger.right)} == {"IN", "VDDH"}
+    assert list(row.tracks)[-1] == "CLAMP"
+
+
+def test_rail_devices_keep_the_diode_gate_beside_another_device(layout):
+    rail, _other = islands(clamped(layout))
+    assert {finger.gate for finger in rail if not finger.dummy} == {"IN"}
+
+
+def test_other_device_named_as_a_net_is_refused(layout):
+    with pytest.raises(DrawError, match="named OUT1"):
+        group(layout, others={"OUT1": ("IN", "G", "VDDH")})

@@ -8,8 +8,8 @@ T {latch_pair} 60 -380 0 0 0.5 0.5 {}
 T {Cross-coupled latch in the floating domain (VDDH over VSSH).
 Two inverters, each one's input the other's output:
 MP1/MN1 drive VX from VY, MP2/MN2 drive VY from VX.
-Every device has 4 fingers of 0.42 um (W=1.68). The PMOS are L=0.5, the NMOS L=2,
-so that an unboosted mirror copy pulls either node through the latch.} 60 -340 0 0 0.25 0.25 {}
+Every device has 4 fingers. The NMOS are W=1.68, L=2, so that an unboosted mirror copy pulls either node
+through the latch. The PMOS are W=2.52, L=0.5, so that the latch finishes a flip that the pulse has started.} 60 -340 0 0 0.25 0.25 {}
 N 220 -200 260 -200 {lab=VDDH}
 N 260 -200 620 -200 {lab=VDDH}
 N 620 -200 660 -200 {lab=VDDH}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 100 0 0 0 {name=l1 sig_type=std_logic lab=VY}
 C {lab_pin.sym} 500 0 0 0 {name=l2 sig_type=std_logic lab=VX}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=MP1
 L=0.5
-W=1.68
+W=2.52
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -82,7 +82,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -100 0 0 {name=MP2
 L=0.5
-W=1.68
+W=2.52
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

@@ -9,6 +9,7 @@ T {Pulse-triggered shifter from VIN (VDDL over VSSL) to VOUT (VDDH over VSSH), w
 Set side: the pulldown drain DS feeds the PMOS diode of xset_pmos, whose copies PM3 (MB) and PM4 (MC, source P5) pull VY up
 and whose third copy feeds the NMOS diode NS of xset_nmos, whose copies NM3 (MB) and NM4 (MC, source N5) pull VX down.
 Reset side, the mirror image: DR, xreset_pmos with PM8 and PM9 (source P10) on VX, NR, xreset_nmos with NM8 and NM9 (source N10) on VY.
+Each NMOS group's clamp MG holds its diode down while the latch already stands where its pulse would put it: VY for NS, VX for NR.
 xmux gives VA = HSG ? VX : VY and VB = HSG ? VY : VX, and its switches PM5 (VA), NM5 (VB), PM10 (VB) and NM10 (VA)
 join P5, N5, P10 and N10 to the rails. VOUT follows VY.} 60 -680 0 0 0.25 0.25 {}
 C {pulse_generator.sym} 300 0 0 0 {name=xpulse}
@@ -89,6 +90,10 @@ N 1950 -260 1990 -260 {lab=NR}
 C {lab_pin.sym} 1990 -260 0 1 {name=l90 sig_type=std_logic lab=NR}
 N 1950 340 1990 340 {lab=NS}
 C {lab_pin.sym} 1990 340 0 1 {name=l91 sig_type=std_logic lab=NS}
+N 1650 -260 1610 -260 {lab=VY}
+C {lab_pin.sym} 1610 -260 0 0 {name=l92 sig_type=std_logic lab=VY}
+N 1650 340 1610 340 {lab=VX}
+C {lab_pin.sym} 1610 340 0 0 {name=l93 sig_type=std_logic lab=VX}
 C {latch_pair.sym} 2300 0 0 0 {name=xlatch}
 N 2150 -20 2110 -20 {lab=VX}
 C {lab_pin.sym} 2110 -20 0 0 {name=l35 sig_type=std_logic lab=VX}

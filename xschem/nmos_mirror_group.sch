@@ -8,6 +8,7 @@ T {nmos_mirror_group} 60 -460 0 0 0.5 0.5 {}
 T {Matched NMOS mirror: MA is the diode, MB and MC copy its current.
 MC takes its source from S2 (a switch node in the block), its body stays on VSSH.
 MF copies half the diode current (twice the length) onto OUT3, the other group's diode in the block.
+MG clamps the diode to VSSH while CLAMP is high, the latch node that stands where this group's pulse would put it.
 Each device's W, L and nf follow DEVICES in easel/cells/nmos_mirror_group.py.
 VDDH ties the deep n-well tub and has no device on it.
 The layout's shorted dummies are not drawn here: LVS drops them.} 60 -420 0 0 0.25 0.25 {}
@@ -42,9 +43,9 @@ N 700 -220 780 -220 {lab=VDDH}
 C {ipin.sym} 100 -140 0 0 {name=p1 lab=IN sim_pinnumber=1}
 C {iopin.sym} 480 -140 0 0 {name=p2 lab=OUT1 sim_pinnumber=2}
 C {iopin.sym} 680 -140 0 0 {name=p3 lab=OUT2 sim_pinnumber=3}
-C {iopin.sym} 560 60 0 1 {name=p4 lab=S2 sim_pinnumber=5}
-C {iopin.sym} 780 100 0 0 {name=p5 lab=VSSH sim_pinnumber=6}
-C {iopin.sym} 780 -220 0 0 {name=p6 lab=VDDH sim_pinnumber=7}
+C {iopin.sym} 560 60 0 1 {name=p4 lab=S2 sim_pinnumber=6}
+C {iopin.sym} 780 100 0 0 {name=p5 lab=VSSH sim_pinnumber=7}
+C {iopin.sym} 780 -220 0 0 {name=p6 lab=VDDH sim_pinnumber=8}
 C {lab_pin.sym} 350 0 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 550 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 700 -220 0 0 {name=l3 sig_type=std_logic lab=VDDH}
@@ -103,6 +104,29 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=MF
 L=1
 W=1.68
 nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 1120 30 1120 100 {lab=VSSH}
+N 1120 0 1160 0 {lab=VSSH}
+N 1160 0 1160 100 {lab=VSSH}
+N 960 100 1160 100 {lab=VSSH}
+N 1120 -30 1120 -140 {lab=IN}
+N 1120 -140 1180 -140 {lab=IN}
+N 1040 0 1080 0 {lab=CLAMP}
+C {ipin.sym} 1040 0 0 0 {name=p8 lab=CLAMP sim_pinnumber=5}
+C {lab_pin.sym} 1180 -140 0 1 {name=l5 sig_type=std_logic lab=IN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=MG
+L=0.5
+W=0.84
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -48,8 +48,8 @@ C {code_shown.sym} 60 340 0 0 {name=floating only_toplevel=false value=".param v
 xpulldown GS GR DS DR VSSL pulldown_pair
 xset_pmos DS VY VY NS P5 VDDH pmos_mirror_group
 xreset_pmos DR VX VX NR P10 VDDH pmos_mirror_group
-xset_nmos NS VX VX NR N5 VSSH VDDH nmos_mirror_group
-xreset_nmos NR VY VY NS N10 VSSH VDDH nmos_mirror_group
+xset_nmos NS VX VX NR VY N5 VSSH VDDH nmos_mirror_group
+xreset_nmos NR VY VY NS VX N10 VSSH VDDH nmos_mirror_group
 xlatch VX VY VDDH VSSH latch_pair
 xbuffer VX VY VOUT VDDH VSSH output_buffer
 xmux VX VY SEL SELB VA VB P5 N5 P10 N10 VDDH VSSH mux_pair

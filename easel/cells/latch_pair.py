@@ -2,7 +2,7 @@ from ..latch import latch
 from ..stack import floating, label_ports
 
 NMOS = {"w": 1.68, "l": 2, "fingers": 4}
-PMOS = {"w": 1.68, "l": 0.5, "fingers": 4}
+PMOS = {"w": 2.52, "l": 0.5, "fingers": 4}
 
 
 def draw(layout, top, tub=True):

@@ -245,6 +245,11 @@ def build(layout, top):
         for x, (_pin, net) in zip(xs, ends):
             wiring.via(net, x, tracks[net])
 
+    # release clamps: the set group's gate on VY, the reset group's on VX
+    xs = wiring.drop([(row2[0].pin("CLAMP"), tracks["VY"]), (row2[1].pin("CLAMP"), tracks["VX"])])
+    for x, net in zip(xs, ("VY", "VX")):
+        wiring.via(net, x, tracks[net])
+
     # centre cells' risers down to the channel
     for cell, nets in ((mux, ["VX", "VY", "SEL", "SELB"]), (latch, ["VX", "VY"]), (buffer, ["VX", "VY"]),
                        (receiver, ["SEL", "SELB"])):
