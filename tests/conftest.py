@@ -24,6 +24,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 
+# A stand-in's VOUT edge is close to a step, and a settle deck interpolates between time points up to 50 ps
+# apart. The band crossing can then read up to a tenth of a step early or nine tenths late.
+EARLY_NS = 0.005
+LATE_NS = 0.045
+
+
+def reads(settle, delay):
+    """A settle time that a stand-in with this delay gives."""
+    return delay - EARLY_NS <= settle <= delay + LATE_NS
+
 
 def built_bench(deck):
     subprocess.run(["make", "-s", deck], cwd=ROOT, check=True)

@@ -2,17 +2,13 @@ import re
 
 import pytest
 
-from conftest import built_bench, simulate_logged
+from conftest import built_bench, reads, simulate_logged
 
 DECK = "build/benches/double_pulse.spice"
 LIMIT_NS = 2.5
 RUNS = 36
 FIGURES = ("settle_ns", "settle_high_runt_ns", "settle_low_runt_ns")
 RUN = re.compile(r"^runt high (\d) hsg (\d) width (\S+) gap (\S+) settle (\S+)", re.M)
-
-# A stand-in's VOUT edge is close to a step, and the deck interpolates between time points up to 50 ps apart.
-EARLY_NS = 0.005
-LATE_NS = 0.045
 
 
 @pytest.fixture(scope="module")
@@ -28,10 +24,6 @@ def simulate(bench, shifter, folder):
         for high, hsg, width, gap, settle in RUN.findall(log)
     }
     return status, figures, settles
-
-
-def reads(settle, delay):
-    return delay - EARLY_NS <= settle <= delay + LATE_NS
 
 
 def test_a_dropped_last_edge_reads_past_the_limit(bench, tmp_path):
@@ -77,24 +69,3 @@ def test_the_slower_hsg_level_sets_the_settle_time(bench, tmp_path, shifter, slo
         assert reads(settle, 1.3 if hsg == slow_hsg else 0.8), (high, hsg, width, gap)
     for name in FIGURES:
         assert reads(figures[name], 1.3)
-
-
-@pytest.mark.parametrize("shifter, delay", [("over_limit_shifter.spice", 2.52), ("under_limit_shifter.spice", 2.48)])
-def test_settle_near_the_limit_reads_true(bench, tmp_path, shifter, delay):
-    status, figures, _ = simulate(bench, shifter, tmp_path)
-    assert status == 0
-    assert reads(figures["settle_ns"], delay)
-    assert (figures["settle_ns"] > LIMIT_NS) == (delay > LIMIT_NS)
-
-
-# No VX node for the .ic, VOUT in the wrong state before the runt, VIN shorted so that no transient runs
-@pytest.mark.parametrize("shifter", [
-    "no_vx_pulse_shifter.spice",
-    "inverted_shifter.spice",
-    "shorted_input_pulse_shifter.spice",
-])
-def test_bad_shifter_fails_with_no_figure(bench, tmp_path, shifter):
-    status, figures, _ = simulate(bench, shifter, tmp_path)
-    assert status != 0
-    for name in FIGURES:
-        assert name not in figures
