@@ -713,8 +713,9 @@ Every pulse settles within the 2.5 ns of ``short_pulse_settle`` at every
 corner and both VSSH values. The full sweep ran the bench's deck from the
 ``signoff run`` below, with its width list replaced by 52 widths (10 ps steps
 from 0.04 to 0.30 ns, 50 ps steps from 0.35 to 1.5 ns, and 2 ns), each case
-in its own ngspice run, on 2026-12-22. The table gives the worst settle time
-of each polarity, with the width (ns) and HSG level that set it.
+in its own ngspice run, on 2026-12-22, on the block with the release clamps
+and the wider latch PMOS. The table gives the worst settle time of each
+polarity, with the width (ns) and HSG level that set it.
 
 .. list-table:: Settle time after a pulse, full sweep (ns)
    :header-rows: 1
@@ -726,57 +727,60 @@ of each polarity, with the width (ns) and HSG level that set it.
      - high pulse, VSSH 5
      - low pulse, VSSH 5
    * - tt
-     - 1.114 (2, VDDH)
-     - 1.612 (0.75, VSSH)
-     - 0.910 (0.7, VDDH)
-     - 1.385 (0.75, VDDH)
+     - 1.163 (2, VDDH)
+     - 1.454 (2, VDDH)
+     - 0.938 (0.5, VDDH)
+     - 1.237 (0.45, VDDH)
    * - ss_hot
-     - 1.640 (2, VDDH)
-     - 2.407 (1.2, VSSH)
-     - 1.365 (0.85, VDDH)
-     - 2.001 (1.2, VDDH)
+     - 1.728 (2, VDDH)
+     - 2.038 (0.8, VSSH)
+     - 1.409 (0.85, VDDH)
+     - 1.848 (0.8, VDDH)
    * - ff_cold
-     - 0.817 (1.5, VDDH)
-     - 1.200 (0.55, VSSH)
-     - 0.671 (0.5, VDDH)
-     - 1.073 (0.5, VDDH)
+     - 0.860 (1.5, VDDH)
+     - 1.117 (2, VDDH)
+     - 0.685 (0.45, VDDH)
+     - 0.938 (0.29, VSSH)
    * - sf_hot
-     - 1.304 (2, VDDH)
-     - 2.068 (0.95, VSSH)
-     - 1.107 (0.9, VDDH)
-     - 1.753 (0.95, VDDH)
+     - 1.356 (2, VDDH)
+     - 1.719 (0.65, VSSH)
+     - 1.144 (0.65, VDDH)
+     - 1.550 (0.6, VSSH)
    * - fs_cold
-     - 0.977 (2, VDDH)
-     - 1.431 (2, VDDH)
-     - 0.776 (0.4, VDDH)
-     - 1.180 (0.65, VDDH)
+     - 1.043 (2, VDDH)
+     - 1.337 (2, VDDH)
+     - 0.804 (0.4, VDDH)
+     - 1.046 (0.35, VDDH)
    * - ss_hot_hv
-     - 1.620 (2, VDDH)
-     - 2.234 (1.2, VSSH)
-     - 1.286 (0.85, VDDH)
-     - 1.799 (0.8, VDDH)
+     - 1.670 (2, VDDH)
+     - 1.924 (0.75, VSSH)
+     - 1.303 (0.85, VDDH)
+     - 1.710 (0.75, VDDH)
    * - ss_cold_hv
-     - 1.444 (2, VDDH)
-     - 1.784 (2, VDDH)
-     - 1.189 (0.7, VDDH)
-     - 1.517 (0.7, VDDH)
+     - 1.504 (2, VDDH)
+     - 1.695 (2, VDDH)
+     - 1.180 (0.7, VDDH)
+     - 1.442 (0.65, VDDH)
 
 The low pulse from S1 binds everywhere. The reset flips the latch, and the
 set that follows must flip it back while the reset's PMOS copies still
-decay. The worst is 2.407 ns at ss_hot with VSSH 0, for a 1.2 ns low pulse
-with HSG at VSSH. Pulses of 0.30 ns and less settle within 1.70 ns at every
-corner, and no width of the 10 ps band leaves VOUT in the wrong state. The
-``signoff run`` itself, with the 16 widths that the bench had then, gave
-2.365 ns at ss_hot with VSSH 0. CI now runs the 12 widths of the bench,
-which include 1.2 ns.
+decay. The worst is 2.038 ns at ss_hot with VSSH 0, for a 0.8 ns low pulse
+with HSG at VSSH (2.407 ns for a 1.2 ns pulse before the clamps). Pulses of
+0.30 ns and less settle within 1.70 ns at every corner, and no width leaves
+VOUT in the wrong state. VOUT never leaves its band for high pulses up to
+0.20 ns at ff_cold, 0.28 ns at tt and 0.40 ns at ss_hot, and for low pulses
+up to 0.11, 0.15 and 0.23 ns, at both VSSH values and both HSG levels. The
+``signoff run`` itself, with the 12 widths of the bench, gave 2.016 ns at
+ss_hot with VSSH 0.
 
 The flip bench gives the same case with ideal gate pulses. With 0.84 ns
 pulses at ss_hot and HSG at VDDH, a GS that follows a GR from S1 by 0.3, 0.5,
 0.8, 1.0 and 1.3 ns reached VOUT in 0, 0, 1.610, 1.680 and 1.648 ns with VSSH
 at 0, and in 0, 1.135, 1.445, 1.378 and 1.257 ns with VSSH at 5 (``signoff sim
 signoff/level_shifter.toml flip --corner ss_hot --at vssh=0,5 --at
-gap=0.3,0.5,0.8,1.0,1.3 --at width=0.84``, 2026-12-22). A zero means that
-VOUT never fell, because the cut reset did not flip the latch.
+gap=0.3,0.5,0.8,1.0,1.3 --at width=0.84``, 2026-12-22, on the block before
+the release clamps, not run again since). A zero means that VOUT never fell,
+because the cut reset did not flip the latch.
 
 Runt then edge
 ~~~~~~~~~~~~~~
