@@ -112,55 +112,74 @@ was not stamped.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 16 18 20
+   :widths: 24 12 12 14 16 16
 
    * - step
      - 8 cores
      - 2 cores
      - 2 cores, HSG ceiling 500 ns
      - 2 cores, short pulses (2026-12-22)
+     - 2 cores, runt then edge
    * - venv and pip
      - not stamped
      - 17
      - 9
      - 5
+     - not stamped
    * - build (make all)
      - 5
      - 5
      - 4
      - 4
+     - 3
    * - pytest
      - 50
      - 77
      - 53
      - 44 (255 tests)
+     - 47 (269 tests)
    * - guard-ring check
      - 4
      - 7
      - 5
      - 3
+     - 2
    * - signoff drc, lvs, pex
      - 15, 3, 3
      - 24, 25, 25
      - 18, 10, 10
      - 8, 22, 22
+     - 7, 8, 8
    * - signoff spec
      - 637
      - 2248
      - 1542
      - 1625
+     - 2238
    * - signoff faults
      - 142
      - 348
      - 275
      - 97
+     - 7
    * - whole run
      - 884 and the venv
      - 2704 (45.1 min)
      - 1891 (31.5 min)
      - 1778 (29.6 min)
+     - 2298 (38.3 min) and the venv
 
-With the short-pulse rows, CI ends in 29.6 minutes on 2 cores, under the
+With the double-pulse rows, the release clamps and the wider latch PMOS, CI
+ended in 38.3 minutes on 2 cores, under the 45-minute aim. That run was
+``taskset -c 0,1 bash .ci/run`` on a fresh clone of main at the commit that
+added the clamps, with an empty HOME, while scratch simulations of ours (the
+short-pulse and runt sweeps of ``doc/mux_level_shifter.rst``) ran pinned to
+the other six cores. The spec step grew by 613 s against the run below, of
+which the 14 double_pulse runs (36 transients each) are the new part, and the
+doubled_mirror fault no longer runs in CI (``doc/doubling.rst``), so the
+faults step fell from 97 to 7 s.
+
+With the short-pulse rows, CI ended in 29.6 minutes on 2 cores, under the
 45-minute aim. That run was ``taskset -c 0,1 bash .ci/run`` on a fresh clone
 of main at the commit that set the bench's 12 widths, with an empty HOME, while
 scratch simulations of ours ran pinned to the other six cores. The 14

@@ -853,6 +853,15 @@ simulation: a deck of our own with the same three edges on the block of
 DR-25, stepped at 5 ps at most and read from its written waveform, gave
 3.140 ns where the bench (50 ps ceiling) gave 3.132 ns.
 
+A wider sweep ran outside CI on the netlists of that ``signoff run``, with
+our own deck (50 ps ceiling, settle read from the written waveform): runts of
+0.05 to 0.5 ns in 0.05 ns steps, gaps of 0.3, 0.45, 0.6, 0.8, 1, 1.25, 1.5
+and 2 ns, both polarities and both HSG levels, at ss_hot, ss_hot_hv, sf_hot
+and ss_cold_hv with VSSH 0 (1,280 runs, 2026-12-22). The worst was 2.372 ns
+at ss_hot, for a 0.05 ns high runt and a 0.45 ns gap with HSG at VDDH, again
+a lone unboosted set. The worst low runt was 1.913 ns, at ss_hot and
+ss_hot_hv.
+
 Wire resistance
 ~~~~~~~~~~~~~~~
 
