@@ -511,8 +511,8 @@ the rc extraction. Its findings are DR-27 and DR-28.
        the clamps added as devices: ss_hot, S1, HSG at VSSH, a 0.6 ns low
        VIN pulse, then VSSH rising at 200 V/ns 5 ns after the last edge,
        with extra capacitance from DR to VSSL. The block without clamps
-       kept its state up to about 16 fF, and with the clamps it flipped at
-       12 fF (about 10 fF held). The mirror case (S0, a high pulse, the
+       kept its state up to 15 fF and glitched at 17 fF, and with the clamps
+       it held 9 fF and flipped at 12 fF. The mirror case (S0, a high pulse, the
        capacitance on DS) fell the same way. After a flip the newly clamped
        diode sits at 0 V, so its MF no longer drains the other diode, whose
        tail then pulls the high latch node down by up to 0.21 V for several
@@ -527,7 +527,7 @@ the rc extraction. Its findings are DR-27 and DR-28.
    * - DR-28
      - An unboosted set from rest stood at the limit
      - ss_hot, VSSH 0, HSG at VDDH, S0, a runt of 0.05 to 0.15 ns that the
-       generator swallows whole and a high edge 0.6 to 2.5 ns later: 2.44
+       generator swallows whole and a high edge 1.25 to 2.5 ns after it: 2.44
        to 2.45 ns from that edge to the 90 % band with or without the
        clamps, on the netlist of the reading. On the laid-out block with the
        clamps' wiring (3.7 fF more on VY) it was 2.537 ns. The transfer

@@ -469,9 +469,10 @@ The extracted figures come from the ``signoff run
 signoff/level_shifter.toml`` of 2026-12-22 with the present generator. The
 delay rows are met at every corner, and 12 of the 14 width windows. The two
 ss_cold_hv windows are missed by 8 %, because the chains were lengthened
-until the block's delay after a falling slew held at ss_hot (2.422 ns, 2.331 ns since the release clamps and the wider latch PMOS,
+until the block's delay after a falling slew held at ss_hot (2.422 ns
 against 2.5 ns), and with the shorter chains that gave every window
-(0.84 ns at ss_hot) it read 2.731 ns there. The windows are stretch rows,
+(0.84 ns at ss_hot) it read 2.731 ns there. With the release clamps and the
+wider latch PMOS of ``doc/mux_level_shifter.rst`` it reads 2.331 ns. The windows are stretch rows,
 and the binding row comes first. The charge column is the wider of the two
 pulses times the pulldown current of the windows table.
 
