@@ -25,12 +25,14 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "prbndry": (235, 4),
 }
 
 # PIN AND LABEL PURPOSES
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
-LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # RULES (um), named as in the SKY130 periphery rule manual
 RULES = {
@@ -67,12 +69,19 @@ RULES = {
     "via2.5": 0.085,         # met3 enclosure of via2 on one of two adjacent sides
     "m3.1": 0.3,             # met3 width
     "m3.2": 0.3,             # met3 spacing
+    "m3.6": 0.24,            # met3 area
     "via3.1": 0.2,           # via3 size
     "via3.4": 0.06,          # met3 enclosure of via3
     "via3.5": 0.09,          # the same, on one of two adjacent sides
     "m4.1": 0.3,             # met4 width
     "m4.2": 0.3,             # met4 spacing
     "m4.3": 0.065,           # met4 enclosure of via3
+    "via4.1": 0.8,           # via4 size
+    "via4.2": 0.8,           # via4 spacing
+    "via4.4": 0.19,          # met4 enclosure of via4
+    "m5.1": 1.6,             # met5 width
+    "m5.2": 1.6,             # met5 spacing
+    "m5.3": 0.31,            # met5 enclosure of via4
     "nwell.5": 0.4,          # n-well enclosure of deep n-well
     "nwell.6": 1.03,         # deep n-well enclosure of an n-well hole
     "dnwell.2": 3.0,         # deep n-well width

@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from .. import route
+from ..grid import REACH, Grid
 from ..ring import STRAP, tub
 from ..route import rect
 from ..stack import label_ports, stretch
@@ -14,6 +15,9 @@ PITCH = 0.8             # met4 track pitch in the channel
 TUB_TO_PULLDOWN = 2.0   # tub n-well to the pulldowns' p+ rings
 PULLDOWN_TO_PULSE = 1.5
 BRIDGE = 1.0            # met1 ties between rings
+FRAME = 2.0             # met5 VDDH frame over the tub ring
+LINK = 2.0              # met5 VSSH links across the channel
+LINKS = [0, 15, 30, 45]  # their x, and the mirror of each
 
 # Channel tracks from the bottom. VX and VY each lie between their own half's switch nodes, five tracks
 # apart, because the latch's flip doubles any capacitance between them. NS and NR cross the axis for the
@@ -281,18 +285,66 @@ def build(layout, top):
     for net in ("VA", "VB"):
         route.label(top, "met3", mux.pin(net), net)
 
+    # SUPPLY GRID
+    # met5 bars over the rows, each joined to its rings by via stacks: VDDH a frame over the tub ring with a
+    # bar over the PMOS mirror row and one over the centre cells' PMOS, VSSH a bar over the NMOS mirror row
+    # and one over the centre cells' NMOS, joined across the channel. Two bars of different nets leave m5.2
+    # between them at the middle of the gap between their rows, so neither can take the ring edges that
+    # face that gap.
+    grid = Grid(top)
+    space = dbu(RULES["m5.2"]) // 2
+    frame = dbu(FRAME)
+    grow = (frame - strap) // 2
+    outer = tub_ring.metal.enlarged(grow, grow)
+    inner = outer.enlarged(-frame, -frame)
+    lower_gap = snap((row1_top + row2[0].box.bottom) // 2)
+    upper_gap = snap((row3_ring(row3, "VSSH").top + row3_ring(row3, "VDDH").bottom) // 2)
+    grid.bar("VDDH", outer.left, outer.bottom, outer.right, lower_gap - space)
+    grid.bar("VDDH", outer.left, outer.bottom, inner.left, outer.top)
+    grid.bar("VDDH", inner.right, outer.bottom, outer.right, outer.top)
+    grid.bar("VDDH", outer.left, upper_gap + space, outer.right, outer.top)
+    side = inner.right - 2 * space
+    grid.bar("VSSH", row2[0].box.left, lower_gap + space, row2[1].box.right, row2_top)
+    grid.bar("VSSH", -side, channel_top, side, upper_gap - space)
+    link = dbu(LINK) // 2
+    for x in sorted({sign * dbu(place) for place in LINKS for sign in (1, -1)}):
+        grid.bar("VSSH", x - link, row2_top - link, x + link, channel_top + link)
+    grid.join("VDDH", tub_ring.metal, strap, "btl", mirror=True)
+    grid.join("VDDH", row1[0].pin("ring:VDDH"), strap, mirror=True)
+    grid.join("VSSH", row2[0].pin("ring:VSSH"), strap, mirror=True)
+    for cell in row3:
+        grid.join("VSSH", cell.pin("ring:VSSH"), strap)
+        grid.join("VDDH", cell.pin("ring:VDDH"), strap)
+
+    # the low side: VSSL over the pulse generator's NMOS, VDDL over its PMOS
+    pulse_gap = snap((pulse.pin("ring:VSSL").bottom + pulse.pin("ring:VDDL").top) // 2)
+    vssl_ring, vddl_ring = pulse.pin("ring:VSSL"), pulse.pin("ring:VDDL")
+    reach = dbu(REACH)
+    grid.bar("VSSL", vssl_ring.left, pulse_gap + space, vssl_ring.right, vssl_ring.top + reach)
+    grid.bar("VDDL", vddl_ring.left, vddl_ring.bottom - reach, vddl_ring.right, pulse_gap - space)
+    grid.join("VSSL", vssl_ring, strap)
+    grid.join("VDDL", vddl_ring, strap)
+
     # PORTS
+    # VDDH's pin is the frame's bottom side, VSSH's the bar over the NMOS mirror row.
     pins = {
-        "VIN": pulse.pins["VIN"], "VDDL": pulse.pins["VDDL"], "VSSL": pulse.pins["VSSL"],
-        "VDDH": ("met1", db.Box(tub_ring.metal.left, tub_ring.metal.bottom, tub_ring.metal.right,
-                                tub_ring.metal.bottom + strap)),
-        "VSSH": row2[0].pins["VSSH"], "HSG": receiver.pins["HSG"], "VOUT": buffer.pins["VOUT"],
+        "VIN": pulse.pins["VIN"], "VDDL": ("met5", grid.bars["VDDL"][0]), "VSSL": ("met5", grid.bars["VSSL"][0]),
+        "VDDH": ("met5", db.Box(outer.left, outer.bottom, outer.right, outer.bottom + frame)),
+        "VSSH": ("met5", grid.bars["VSSH"][0]), "HSG": receiver.pins["HSG"], "VOUT": buffer.pins["VOUT"],
     }
     label_ports(top, pins, PORTS)
 
     # Thick oxide covers the tub and the pulldowns, and stays off the pulse generator.
     thick = db.Box(tub_ring.well.left, pulldown.box.bottom, tub_ring.well.right, tub_ring.well.top)
     return [thick]
+
+
+def row3_ring(row, net):
+    """The box that spans the rings of net over a row of cells."""
+    boxes = db.Box()
+    for cell in row:
+        boxes += cell.pin(f"ring:{net}")
+    return boxes
 
 
 def tracks_of(placed):
