@@ -41,6 +41,23 @@ class Grid:
         self.bars.setdefault(net, []).append(box)
         return box
 
+    def close(self):
+        """Fill every gap narrower than m5.2 between one net's bars, and refuse a fill that comes within m5.2
+        of another net. Call it once all bars are drawn, before the stacks."""
+        half = dbu(RULES["m5.2"]) // 2
+        closed = {}
+        for net, boxes in self.bars.items():
+            drawn = db.Region(boxes).merged()
+            closed[net] = drawn.sized(half).sized(-half).merged()
+            fill = closed[net] - drawn
+            self.top.shapes(self.top.layout().layer(*LAYERS["met5"])).insert(fill)
+            self.bars[net] = boxes + [polygon.bbox() for polygon in fill.each() if polygon.is_box()]
+        space = dbu(RULES["m5.2"])
+        for net, region in closed.items():
+            for other, theirs in closed.items():
+                if other > net and not region.separation_check(theirs, space).is_empty():
+                    raise DrawError(f"{net} and {other} come within m5.2 once their gaps are filled")
+
     def fits(self, net, x, y):
         reach = dbu(REACH)
         footprint = db.Box(x - reach, y - reach, x + reach, y + reach)

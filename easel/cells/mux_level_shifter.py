@@ -16,8 +16,8 @@ TUB_TO_PULLDOWN = 2.0   # tub n-well to the pulldowns' p+ rings
 PULLDOWN_TO_PULSE = 1.5
 BRIDGE = 1.0            # met1 ties between rings
 FRAME = 2.0             # met5 VDDH frame over the tub ring
-LINK = 2.0              # met5 VSSH links across the channel
-LINKS = [0, 15, 30, 45]  # their x, and the mirror of each
+LINK = 2.0              # met5 VSSH links at both ends of the channel
+STRIP = 1.8             # met5 strips over ring straps
 
 # Channel tracks from the bottom. VX and VY each lie between their own half's switch nodes, five tracks
 # apart, because the latch's flip doubles any capacitance between them. NS and NR cross the axis for the
@@ -286,57 +286,128 @@ def build(layout, top):
         route.label(top, "met3", mux.pin(net), net)
 
     # SUPPLY GRID
-    # met5 bars over the rows, each joined to its rings by via stacks: VDDH a frame over the tub ring with a
-    # bar over the PMOS mirror row and one over the centre cells' PMOS, VSSH a bar over the NMOS mirror row
-    # and one over the centre cells' NMOS, joined across the channel. Two bars of different nets leave m5.2
-    # between them at the middle of the gap between their rows, so neither can take the ring edges that
-    # face that gap.
-    grid = Grid(top)
-    space = dbu(RULES["m5.2"]) // 2
-    frame = dbu(FRAME)
-    grow = (frame - strap) // 2
-    outer = tub_ring.metal.enlarged(grow, grow)
-    inner = outer.enlarged(-frame, -frame)
-    lower_gap = snap((row1_top + row2[0].box.bottom) // 2)
-    upper_gap = snap((row3_ring(row3, "VSSH").top + row3_ring(row3, "VDDH").bottom) // 2)
-    grid.bar("VDDH", outer.left, outer.bottom, outer.right, lower_gap - space)
-    grid.bar("VDDH", outer.left, outer.bottom, inner.left, outer.top)
-    grid.bar("VDDH", inner.right, outer.bottom, outer.right, outer.top)
-    grid.bar("VDDH", outer.left, upper_gap + space, outer.right, outer.top)
-    side = inner.right - 2 * space
-    grid.bar("VSSH", row2[0].box.left, lower_gap + space, row2[1].box.right, row2_top)
-    grid.bar("VSSH", -side, channel_top, side, upper_gap - space)
-    link = dbu(LINK) // 2
-    for x in sorted({sign * dbu(place) for place in LINKS for sign in (1, -1)}):
-        grid.bar("VSSH", x - link, row2_top - link, x + link, channel_top + link)
-    grid.join("VDDH", tub_ring.metal, strap, "btl", mirror=True)
-    grid.join("VDDH", row1[0].pin("ring:VDDH"), strap, mirror=True)
-    grid.join("VSSH", row2[0].pin("ring:VSSH"), strap, mirror=True)
-    for cell in row3:
-        grid.join("VSSH", cell.pin("ring:VSSH"), strap)
-        grid.join("VDDH", cell.pin("ring:VDDH"), strap)
-
-    # the low side: VSSL over the pulse generator's NMOS, VDDL over its PMOS
-    pulse_gap = snap((pulse.pin("ring:VSSL").bottom + pulse.pin("ring:VDDL").top) // 2)
-    vssl_ring, vddl_ring = pulse.pin("ring:VSSL"), pulse.pin("ring:VDDL")
-    reach = dbu(REACH)
-    grid.bar("VSSL", vssl_ring.left, pulse_gap + space, vssl_ring.right, vssl_ring.top + reach)
-    grid.bar("VDDL", vddl_ring.left, vddl_ring.bottom - reach, vddl_ring.right, pulse_gap - space)
-    grid.join("VSSL", vssl_ring, strap)
-    grid.join("VDDL", vddl_ring, strap)
+    grid, vddh_pin, vssh_pin = supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top)
 
     # PORTS
-    # VDDH's pin is the frame's bottom side, VSSH's the bar over the NMOS mirror row.
+    # VDDH's pin is the frame's bottom side, VSSH's the strip along the channel's top, VDDL's and VSSL's the
+    # strips along the pulse generator's outer ring edges.
     pins = {
         "VIN": pulse.pins["VIN"], "VDDL": ("met5", grid.bars["VDDL"][0]), "VSSL": ("met5", grid.bars["VSSL"][0]),
-        "VDDH": ("met5", db.Box(outer.left, outer.bottom, outer.right, outer.bottom + frame)),
-        "VSSH": ("met5", grid.bars["VSSH"][0]), "HSG": receiver.pins["HSG"], "VOUT": buffer.pins["VOUT"],
+        "VDDH": ("met5", vddh_pin), "VSSH": ("met5", vssh_pin), "HSG": receiver.pins["HSG"],
+        "VOUT": buffer.pins["VOUT"],
     }
     label_ports(top, pins, PORTS)
 
     # Thick oxide covers the tub and the pulldowns, and stays off the pulse generator.
     thick = db.Box(tub_ring.well.left, pulldown.box.bottom, tub_ring.well.right, tub_ring.well.top)
     return [thick]
+
+
+def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
+    """met5 strips over the rings' straps, each joined to its strap by via stacks, and the port pins' strips.
+
+    VDDH is a frame over the tub ring, and strips over the PMOS rings' outer edges and sides that join it.
+    VSSH is a strip along the channel's top, with strips up the sides and along the lower edges of the
+    centre cells' NMOS rings, joined at the channel's ends to strips over the outer ends of the NMOS mirror
+    row's rings. No strip runs along that row's inner edge, under the channel's first tracks NS and NR.
+    The low side has the same over the pulse generator. Strips cover the rings and leave the cells' insides
+    bare, so that signal wires gain little capacitance. Two nets' strips leave m5.2 between them at the
+    middle of the gap between their rows, so neither takes the ring edges that face that gap.
+    Returns the grid and the VDDH and VSSH pins' boxes.
+    """
+    grid = Grid(top)
+    strap = dbu(STRAP)
+    space = dbu(RULES["m5.2"]) // 2
+    half = dbu(STRIP) // 2
+    frame = dbu(FRAME)
+    grow = (frame - strap) // 2
+    outer = tub_ring.metal.enlarged(grow, grow)
+    inner = outer.enlarged(-frame, -frame)
+    side = inner.right - 2 * space
+    lower_gap = snap((max(cell.box.top for cell in row1) + row2[0].box.bottom) // 2)
+    upper_gap = snap((row3_ring(row3, "VSSH").top + row3_ring(row3, "VDDH").bottom) // 2)
+
+    def lines(ring):
+        return ring.enlarged(-(strap // 2), -(strap // 2))
+
+    def strip(net, x0, y0, x1, y1, clip=None):
+        """A strip, cut to x within clip of the axis and kept m5.1 wide inwards."""
+        if clip:
+            least = dbu(RULES["m5.1"])
+            if x0 < -clip:
+                x0 = -clip
+                x1 = max(x1, x0 + least)
+            if x1 > clip:
+                x1 = clip
+                x0 = min(x0, x1 - least)
+        return grid.bar(net, x0, y0, x1, y1)
+
+    # VDDH
+    grid.bar("VDDH", outer.left, outer.bottom, outer.right, outer.bottom + frame)
+    grid.bar("VDDH", outer.left, outer.bottom, inner.left, outer.top)
+    grid.bar("VDDH", inner.right, outer.bottom, outer.right, outer.top)
+    grid.bar("VDDH", outer.left, outer.top - frame, outer.right, outer.top)
+    for cell in row1:
+        ring = lines(cell.pin("ring:VDDH"))
+        strip("VDDH", ring.left - half, outer.bottom, ring.right + half, ring.bottom + half)
+        for x in (ring.left, ring.right):
+            strip("VDDH", x - half, outer.bottom, x + half, lower_gap - space)
+    for cell in row3:
+        ring = lines(cell.pin("ring:VDDH"))
+        strip("VDDH", ring.left - half, ring.top - half, ring.right + half, outer.top)
+        for x in (ring.left, ring.right):
+            strip("VDDH", x - half, upper_gap + space, x + half, outer.top)
+
+    # VSSH
+    edge = lines(row2[0].pin("ring:VSSH")).top
+    outside = lines(row2[1].pin("ring:VSSH")).right
+    for sign in (-1, 1):
+        grid.bar("VSSH", sign * (outside - half), edge - half, sign * side, edge + half)
+        grid.bar("VSSH", sign * (outside - half), lower_gap + space, sign * (outside + half), edge + half)
+    bottom = min(lines(cell.pin("ring:VSSH")).bottom for cell in row3) - half
+    if bottom < channel_top - half:
+        raise DrawError("a centre cell's NMOS ring reaches into the channel")
+    vssh_pin = grid.bar("VSSH", -side, bottom, side, bottom + 2 * half)
+    for cell in row3:
+        ring = lines(cell.pin("ring:VSSH"))
+        strip("VSSH", ring.left - half, bottom, ring.right + half, ring.bottom + half, clip=side)
+        for x in (ring.left, ring.right):
+            strip("VSSH", x - half, bottom, x + half, upper_gap - space, clip=side)
+    link = dbu(LINK)
+    tracks_end = max(abs(x) for box in channel_boxes(top, row2_top, channel_top) for x in (box.left, box.right))
+    if side - link < tracks_end + space:
+        raise DrawError("the channel leaves no room for the VSSH links at its ends")
+    for x in (-side, side - link):
+        grid.bar("VSSH", x, edge, x + link, bottom + 2 * half)
+
+    # THE LOW SIDE: VSSL along the pulse generator's NMOS ring, VDDL along its PMOS ring
+    vssl_ring, vddl_ring = lines(pulse.pin("ring:VSSL")), lines(pulse.pin("ring:VDDL"))
+    pulse_gap = snap((vssl_ring.bottom + vddl_ring.top) // 2)
+    grid.bar("VSSL", vssl_ring.left - half, vssl_ring.top - half, vssl_ring.right + half, vssl_ring.top + half)
+    for x in (vssl_ring.left, vssl_ring.right):
+        grid.bar("VSSL", x - half, pulse_gap + space, x + half, vssl_ring.top + half)
+    grid.bar("VDDL", vddl_ring.left - half, vddl_ring.bottom - half, vddl_ring.right + half, vddl_ring.bottom + half)
+    for x in (vddl_ring.left, vddl_ring.right):
+        grid.bar("VDDL", x - half, vddl_ring.bottom - half, x + half, pulse_gap - space)
+    grid.close()
+
+    # STACKS
+    grid.join("VDDH", tub_ring.metal, strap, "btl", mirror=True)
+    grid.join("VDDH", row1[0].pin("ring:VDDH"), strap, mirror=True)
+    grid.join("VSSH", row2[0].pin("ring:VSSH"), strap, mirror=True)
+    for cell in row3:
+        grid.join("VSSH", cell.pin("ring:VSSH"), strap)
+        grid.join("VDDH", cell.pin("ring:VDDH"), strap)
+    grid.join("VSSL", pulse.pin("ring:VSSL"), strap)
+    grid.join("VDDL", pulse.pin("ring:VDDL"), strap)
+    return grid, db.Box(outer.left, outer.bottom, outer.right, outer.bottom + frame), vssh_pin
+
+
+def channel_boxes(top, bottom, upper):
+    """The met4 tracks between two heights."""
+    tracks = db.Region(top.begin_shapes_rec(top.layout().layer(*LAYERS["met4"])))
+    return [box for box in (polygon.bbox() for polygon in tracks.merged().each())
+            if box.bottom >= bottom and box.top <= upper]
 
 
 def row3_ring(row, net):
