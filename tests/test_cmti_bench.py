@@ -207,3 +207,66 @@ def test_junction_copies_match_the_mirror_diode():
     for copy in copies:
         for key, value in {**size, **drain}.items():
             assert float(copy[key]) == pytest.approx(value, rel=1e-6), key
+
+
+# ONE HISTORY
+HISTORY = {1: "high_rise_rest", 9: "low_fall_after", 12: "rise_after_slew"}
+
+
+def with_only(bench, value, ceiling=None):
+    """The deck with only (and the step ceiling) set after its own lines, as signoff sets a row's parameters."""
+    extra = f"\n.param ceiling={ceiling}" if ceiling else ""
+    return bench.replace("\n.end\n", f"\n.param only={value}{extra}\n.end\n")
+
+
+@pytest.mark.parametrize("only, printed", [
+    (1, {"margin_high_rise_rest_v"}),
+    (9, {"margin_low_fall_after_v"}),
+    (12, {"delay_rise_after_slew_ns"}),
+])
+def test_one_history_prints_its_own_figure_alone(tmp_path, only, printed):
+    bench = with_only(built_bench(DECK), only)
+    status, figures, log = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
+    assert status == 0
+    named = {name: value for name, value in figures.items() if name.startswith("margin_") or name in FIGURES}
+    assert set(named) == printed
+    value, = named.values()
+    if only == 12:
+        assert value == pytest.approx(0.7, abs=0.003)
+    else:
+        assert value == pytest.approx(VFLOAT / 2, abs=0.01)
+    assert log.count("diode Vsg") <= 1
+    assert {name for name in figures if name.startswith("excursion_")} == {f"excursion_{HISTORY[only]}_v"}
+    assert figures[f"excursion_{HISTORY[only]}_v"] == pytest.approx(-1.7, abs=0.001)
+
+
+@pytest.mark.parametrize("only", [14, -1, 1.5])
+def test_only_naming_no_history_fails(tmp_path, only):
+    bench = with_only(built_bench(DECK), only)
+    status, figures, log = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
+    assert status != 0
+    assert not [name for name in figures if name.startswith("margin_") or name in FIGURES]
+    assert "names no history" in log
+
+
+def test_one_history_that_fails_fails(tmp_path):
+    bench = with_only(built_bench(DECK), 4)
+    result = simulate_logged(bench, ["stuck_cmti_shifter.spice", JUNCTION], tmp_path)
+    assert_failed(result)
+    assert "did not follow the VIN pulse" in result[2]
+
+
+def test_short_form_gives_the_same_margin(tmp_path):
+    bench = with_only(built_bench(DECK), 1, ceiling="100p")
+    status, figures, _ = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
+    assert status == 0
+    assert figures["margin_high_rise_rest_v"] == pytest.approx(VFLOAT / 2, abs=0.01)
+
+
+@pytest.mark.parametrize("ceiling", ["4p", "1.1n"])
+def test_ceiling_out_of_range_fails(tmp_path, ceiling):
+    bench = with_only(built_bench(DECK), 1, ceiling=ceiling)
+    status, figures, log = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
+    assert status != 0
+    assert "margin_high_rise_rest_v" not in figures
+    assert "outside 5 ps to 1 ns" in log

@@ -86,3 +86,24 @@ def test_energy_matches_the_drawn_charge(bench, tmp_path, vssh):
     # That is 5.36 pJ at vssh = 0 and 7.86 pJ at vssh = 5, the same for the rise and the fall.
     rise = fall = (vssh + VFLOAT) * 0.5 + VFLOAT * 0.5 + VDD * 0.2
     assert figures["energy_pj"] == pytest.approx((rise + fall) / 2, rel=0.03)
+
+
+# STEP CEILING
+def with_ceiling(bench, value):
+    """The deck with the ceiling set after its own lines, as signoff sets a row's parameters."""
+    return bench.replace("\n.end\n", f"\n.param ceiling={value}\n.end\n")
+
+
+# The stand-in's output edges are VIN's 0.1 ns ramps, delayed, which 100 ps steps read to within a tenth of a step.
+def test_short_form_gives_the_same_delays(bench, tmp_path):
+    status, figures = simulate(with_ceiling(bench, "100p"), "ideal_shifter.spice", tmp_path)
+    assert status == 0
+    assert figures["delay_rise_ns"] == pytest.approx(0.7, abs=0.01)
+    assert figures["delay_fall_ns"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("ceiling", ["4p", "1.1n", "0"])
+def test_ceiling_out_of_range_fails(bench, tmp_path, ceiling):
+    status, figures = simulate(with_ceiling(bench, ceiling), "ideal_shifter.spice", tmp_path)
+    assert status != 0
+    assert_no_figures(figures)

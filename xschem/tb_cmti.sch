@@ -47,6 +47,17 @@ C {lab_pin.sym} 1060 40 0 0 {name=l12 sig_type=std_logic lab=VOUT}
 C {code_shown.sym} 60 340 0 0 {name=shifter only_toplevel=false value=".param vdd=1.8 vfloat=5 slew=50 plateau=1.5 hsg_rise=1 wire=0
 x1 VIN VDDL VSSL VDDH VSSH HSG VOUT mux_level_shifter
 
+* ONE HISTORY
+* only = k runs history k of the control section alone, so that the histories of a slow extraction can
+* run apart (the rc stand-in). 0 runs them all.
+.param only=0
+.csparam only=\{only\}
+
+* STEP CEILING
+* 50 ps, which a slow extraction may raise in a short form (the rc stand-in).
+.param ceiling=50p
+.csparam ceiling=\{ceiling\}
+
 * INTERFACE WIRES
 * The schematic has no wires, so a study can put wire fF from each pulldown drain to the substrate.
 * The rows run with none.
@@ -105,7 +116,19 @@ let excursion = vector(1) - 1000
 let forward_charge = vector(1) - 1
 let stop = 33e-9
 
+if (only lt 0) + (only gt 13) + (only ne floor(only))
+  echo cmti bench: only = $&only names no history
+  quit 1
+end
+if (ceiling lt 5e-12) + (ceiling gt 1e-9)
+  echo cmti bench: a step ceiling of $&ceiling s is outside 5 ps to 1 ns
+  quit 1
+end
+
 foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
+  if (only gt 0) * (only ne $case)
+    continue
+  end
   let state = states[$case]
   let rising = risings[$case]
   let pulse = pulses[$case]
@@ -124,7 +147,7 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
   alterparam released = $&released
   reset
   save all @m.xset_junction.msky130_fd_pr__pfet_g5v0d10v5[ibd] @m.xreset_junction.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-  tran 50p 33n
+  tran 50p 33n 0 $&ceiling
 
   let output = v(vout) - v(vssh)
   let swing = v(vddh)[0] - v(vssh)[0]
@@ -270,6 +293,23 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
     echo margin_$names[$case]_v = $&here
   end
   write cmti_$names[$case].raw
+end
+
+* ONE HISTORY'S FIGURES
+* Its margin is printed above, and a delay history's delay here, with the history's own largest pulldown
+* drain above VDDH. The figures that join several histories are left out.
+if only gt 0
+  let here = results[only]
+  let edge = edges[only]
+  if (here lt -999) + (excursion lt -999)
+    echo cmti bench: $names[$&only] was not measured
+    quit 1
+  end
+  if edge eq 1
+    echo delay_$names[$&only]_ns = $&here
+  end
+  echo excursion_$names[$&only]_v = $&excursion
+  quit 0
 end
 
 * FIGURES

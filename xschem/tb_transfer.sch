@@ -48,10 +48,19 @@ x1 VIN VDDL VSSL VDDH VSSH HSG VOUT mux_level_shifter
 * Start in S0 with the select low; the latch has no power-up state of its own.
 .ic v(x1.vx)=\{vssh+vfloat\} v(x1.vy)=\{vssh\}
 * Trapezoidal steps stalled at the input breakpoints after the long idle stretches.
-.options method=gear"}
+.options method=gear
+
+* STEP CEILING
+* 20 ps keeps every delay within 2 ps of a 5 ps ceiling at a third of the time. A slow extraction may
+* run a short form with a higher ceiling (the rc stand-in).
+.param ceiling=20p
+.csparam ceiling=\{ceiling\}"}
 C {code_shown.sym} 60 500 0 0 {name=measure only_toplevel=false value=".control
-* The 20 ps ceiling keeps every delay within 2 ps of a 5 ps ceiling at a third of the time.
-tran 5p 100n 0 20p
+if (ceiling lt 5e-12) + (ceiling gt 1e-9)
+  echo transfer bench: a step ceiling of $&ceiling s is outside 5 ps to 1 ns
+  quit 1
+end
+tran 5p 100n 0 $&ceiling
 
 let output = v(vout) - v(vssh)
 let select = v(x1.sel) - v(vssh)
