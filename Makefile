@@ -1,4 +1,10 @@
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# PYTHON
+# make stands up .venv from requirements.txt when it is missing or older than that file, and every Python
+# step waits for it. PYTHON=... names another interpreter, which make then takes as it is.
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
+SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
@@ -34,7 +40,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 BENCH_DECKS = $(BENCHES:%=build/benches/%.spice)
 EASEL_SOURCES = $(wildcard easel/*.py easel/cells/*.py)
 
-.PHONY: all test check clean check-guard-rings
+.PHONY: all test check clean check-guard-rings signoff signoff-rc
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) $(LAYOUTS) $(BENCH_DECKS)
@@ -60,18 +66,35 @@ build/benches/%.spice: xschem/tb_%.sch
 	@grep -q '^\.end$$' $@.tmp && ! grep -qi '^\.subckt' $@.tmp || { echo "$@: not a top-level deck" >&2; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
-build/gds/%.gds: $(EASEL_SOURCES)
+build/gds/%.gds: $(EASEL_SOURCES) | $(SETUP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m easel.cells $* $@
 
-test:
+# The stamp is written only once both packages import.
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt </dev/null
+	$(VENV)/bin/python -c 'import klayout.db, pytest'
+	touch $@
+
+test: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-check-guard-rings: $(LAYOUTS)
+check-guard-rings: $(LAYOUTS) | $(SETUP)
 	$(PYTHON) -m easel.check $(LAYOUTS)
 
+# The block on the extraction without wire resistance at every corner, and beside it the rc stand-in on one
+# core: its six runs take about 13 minutes of one thread, which run while the main run's 150 shorter runs
+# share the other cores. Each run's output is printed whole when it ends.
 check: all test check-guard-rings
+	$(MAKE) --no-print-directory -j2 --output-sync=target signoff signoff-rc
+
+signoff:
 	$(SIGNOFF) run signoff/level_shifter.toml
+
+signoff-rc:
+	$(SIGNOFF) run -j 1 signoff/level_shifter_rc.toml
 
 clean:
 	rm -rf build

@@ -15,15 +15,15 @@ We use three make targets from the top of the repository:
 | `make` | builds every view from source: xschem netlists into build/xschem/, layouts into build/gds/, bench decks into build/benches/ |
 | `make test` | runs the unit tests with pytest |
 | `make check-guard-rings` | runs our own guard-ring check (`python -m easel.check`) on every built layout |
-| `make check` | runs `make`, `make test`, `make check-guard-rings` and `signoff run signoff/level_shifter.toml` whole, and fails when any of them fails |
+| `make check` | runs `make`, `make test`, `make check-guard-rings`, `signoff run signoff/level_shifter.toml` and `signoff run signoff/level_shifter_rc.toml` whole, and fails when any of them fails |
 
-The test command of the project is `make check`. CI runs `.ci/run`, which installs what it needs, prints the open items and then calls `make check`. The Python interpreter is chosen with `PYTHON=`, for example `make check PYTHON=$PWD/.venv/bin/python`; without it make takes .venv/bin/python where that exists, and python3 otherwise.
+The test command of the project is `make check`. CI runs `.ci/run`, which installs what it needs, prints the open items and then calls `make check`. Before its first Python step, make creates `.venv/` and installs the packages pinned in requirements.txt into it, so that `make` and `make check` need no set-up of their own. Another interpreter can be named with `PYTHON=`, for example `make check PYTHON=python3`, and make then takes it as it is.
 
 ## Sign-off
 
 The sign-off tool is `signoff`. The project needs it on every machine, because `make check` runs it. `signoff help`, `signoff help drawn` and `signoff help project` describe it. It runs DRC in KLayout and Magic, LVS with Netgen, parasitic extraction, and our own benches on the extracted netlist over corners and mismatch. Reports and tool logs go to build/signoff/.
 
-The specification is signoff/level_shifter.limits.toml, and signoff/level_shifter.toml names the cells and their views. Only the last line of a run counts:
+The specification is signoff/level_shifter.limits.toml, and signoff/level_shifter.toml names the cells and their views. It holds the MUX shifter on Magic's extraction without wire resistance, at every corner. signoff/level_shifter_rc.toml is the rc stand-in: the same block on signoff's extraction with wire resistance, at ss_hot only, with rows of our own for delay_rise and the four binding cmti cases (doc/mux_level_shifter.rst, Wire resistance). Only the last line of a run counts:
 
 - `SIGNOFF PASS` means that every check passed. Only this is signed off.
 - `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. This is expected while the design is being built, and `make check` passes.
@@ -43,12 +43,11 @@ The following tools must be on PATH:
 
 The sky130A PDK must be installed under `$PDK_ROOT`, so that `$PDK_ROOT/sky130A` exists. GNU make, patch and Python 3 with the venv module are taken from Debian's packages.
 
-The Python packages come from PyPI: `klayout` (which provides the `klayout.db` module the library draws with) and `pytest`. `.ci/run` pins them to the versions it uses and installs them into `.venv/` in the repository. To set up the same environment by hand:
+The Python packages come from PyPI: `klayout` (which provides the `klayout.db` module the library draws with) and `pytest`. requirements.txt pins them, and make installs them into `.venv/` in the repository when that is missing or older than requirements.txt. The two commands of a new checkout are therefore:
 
 ```
-python3 -m venv .venv
-.venv/bin/pip install klayout==0.30.8 pytest==9.2.0
-make check PYTHON=$PWD/.venv/bin/python
+make
+make check
 ```
 
 xschem stops without writing a netlist when `$HOME/.xschem` is missing, so that folder must exist. `.ci/run` creates it, and makes a temporary HOME when HOME is empty or not writable.
