@@ -278,11 +278,7 @@ def junction_deck(bench, block):
     deck = "\n".join([title, models("ss", 125, vfloat=None), block, rest])
     point = "".join(f"alterparam {name} = {value}\n" for name, value in JUNCTION_POINT.items())
     deck = replaced(deck, "\n.control\n", f"\n.control\n{point}")
-    deck = replaced(
-        deck,
-        "foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13\n  let state",
-        f"foreach case {HIGH_FALL_REST}\n  let state",
-    )
+    deck = replaced(deck, "\n.param only=0\n", f"\n.param only={HIGH_FALL_REST}\n")
 
     vectors = {}
     for diode in DIODES:
