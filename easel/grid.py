@@ -1,4 +1,4 @@
-"""Supply grids: met5 bars over rows of rings, joined to the rings' met1 straps by via stacks."""
+"""Supply grids: met5 bars over ring straps, joined to the straps by via stacks."""
 
 import klayout.db as db
 
@@ -44,7 +44,7 @@ class Grid:
     def close(self):
         """Fill every gap narrower than m5.2 between one net's bars, and refuse a fill that comes within m5.2
         of another net. Call it once all bars are drawn, before the stacks."""
-        half = dbu(RULES["m5.2"]) // 2
+        half = dbu(RULES["m5.2"]) // 2 - 1    # a gap of m5.2 itself is left open
         closed = {}
         for net, boxes in self.bars.items():
             drawn = db.Region(boxes).merged()

@@ -127,3 +127,26 @@ def test_every_via4_sits_on_a_full_stack(block):
     assert via4.count() > 100
     for name in ("via3", "via2", "via"):
         assert via4.interacting(region(top, name)).count() == via4.count(), name
+
+
+# GAPS OF ONE NET
+@pytest.mark.parametrize("gap, filled", [(SPACE - 5, True), (SPACE, False)])
+def test_a_gap_under_m5_2_between_one_nets_bars_is_filled(layout, gap, filled):
+    grid = Grid(layout.create_cell("grid"))
+    grid.bar("VDDH", 0, 0, 10000, 2000)
+    grid.bar("VDDH", 0, 2000 + gap, 10000, 4000 + gap)
+    grid.close()
+    met5 = region(grid.top, "met5").merged()
+    assert met5.count() == (1 if filled else 2)
+    assert met5.space_check(SPACE).is_empty()
+
+
+def test_a_fill_that_would_crowd_another_net_is_refused(layout):
+    grid = Grid(layout.create_cell("grid"))
+    grid.bar("VDDH", 0, 0, 10000, 2000)
+    grid.bar("VDDH", 0, 3000, 10000, 5000)
+    # A VSSH box 1.2 um beyond the end of the 1 um gap, set down without bar()'s own check, comes within
+    # m5.2 of the filled VDDH, and close() must refuse it.
+    grid.bars["VSSH"] = [db.Box(11200, 2400, 13000, 2600)]
+    with pytest.raises(DrawError):
+        grid.close()
