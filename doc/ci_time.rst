@@ -53,10 +53,19 @@ share a run.
      - none in CI, it runs with ``--release`` only (``doc/doubling.rst``)
      - 0
      - as short_pulse
-   * - all
+   * - all of ``signoff/level_shifter.toml``
      -
      - 150
      -
+   * - rc stand-in (``signoff/level_shifter_rc.toml``)
+     - at ss_hot only, on the block's rc extraction: transfer at VSSH 0 and
+       five single cmti histories at 50 V/ns
+     - 6
+     - 254 s for the transfer and 84 to 117 s for each of four histories
+       (100 ps ceiling), 146 s for the delay history (50 ps), in the
+       stand-in's run alone under ``taskset -c 0,1`` while the rc study ran
+       on the other six cores; in CI it runs one at a time beside the main
+       run
 
 The short_pulse times are each run's deck to its log in the 2-core CI run
 below (two runs at a time on two cores). The hsg, transfer and cmti times of this table were taken on 2026-12-22 by
@@ -91,12 +100,20 @@ or 500 ps ceiling moved delay_rise_after_slew by 27 or 35 ps at ss_hot.
      - 21 min 48 s
      - the same with ``build/rc_study.toml``, while six other runs shared
        the machine
+   * - RC, with the supply grid
+     - about 32 min of one thread (the 26 histories at 50 and 200 V/ns took
+       112 to 171 s each, 3,863 s in all)
+     - the rc study, one history a run (``--at only=1,...,13``), at 50 and
+       200 V/ns, six at a time on the machine beside a CI run
 
-The RC netlist holds 23,796 resistors, most of them in dense meshes on the
-supplies and wells, and the solver's time per step grows with them. At 17
-minutes a run, the block's 68 transfer and cmti runs and the fault's 7 would
-take over 10 hours on 2 cores, so the block is signed off on the C extraction
-and ``release1:view:rc_extraction`` stays open (``doc/mux_level_shifter.rst``).
+The RC netlist of the first layout held 23,796 resistors, and with the supply
+grid it holds 31,064, most of them in dense meshes on the supplies and wells;
+the solver's time per step grows with them (Wire resistance in
+``doc/mux_level_shifter.rst``). At about 2.5 minutes a history and 15 minutes
+a transfer run, the block's 54 cmti runs (702 histories) and 14 transfer runs
+would take about 33 hours of one core, so the block is signed off on the C
+extraction and ``release1:view:rc_extraction`` stays open. The rc stand-in
+holds the block on the RC extraction at ss_hot in CI instead.
 
 Steps
 -----
@@ -168,6 +185,65 @@ was not stamped.
      - 1891 (31.5 min)
      - 1778 (29.6 min)
      - 2298 (38.3 min) and the venv
+
+With the supply grid and the rc stand-in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check`` now runs ``signoff run signoff/level_shifter.toml`` and the
+rc stand-in ``signoff run -j 1 signoff/level_shifter_rc.toml`` side by side,
+so the stand-in's six runs take one thread while the main run's 150 runs
+share the cores, and make creates ``.venv`` itself. Each column is ``taskset
+-c 0,1 bash .ci/run`` on a fresh clone of main with an empty HOME, stamped as
+above. The busy run (commit ee84074, 2026-12-22) had the rc study's runs
+pinned to the other six cores throughout, as the runs below did. The idle
+run (the same commit, 2026-12-23) had the other cores free, but for five
+scratch ngspice runs of ours on cores 3 to 7 during the first six minutes of
+the signoff step and a DRC and LVS run of about 10 s later. Times are
+wall-clock seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - step
+     - 2 cores, busy machine
+     - 2 cores, idle machine
+   * - venv and pip (make)
+     - 10
+     - 8
+   * - build (make all)
+     - 5
+     - 5
+   * - pytest
+     - 63 (295 tests)
+     - 57 (295 tests)
+   * - guard-ring check
+     - 3
+     - 3
+   * - signoff drc, lvs, pex (main)
+     - 10, 26, 26
+     - 12, 25, 25
+   * - signoff spec (main)
+     - 2945
+     - 2520
+   * - signoff faults (main)
+     - 9
+     - 10
+   * - rc stand-in, whole, beside the main run
+     - 1311 (spec 1310)
+     - 743 (spec 741)
+   * - whole run
+     - 3037 (50.6 min)
+     - 2606 (43.4 min)
+
+On the idle machine CI ended in 43.4 minutes on 2 cores, under the 45-minute
+aim. With the study's runs on the other six cores it took 50.6 minutes, over
+the aim and under the 60-minute limit; against the busy run of 38.3 minutes
+below, the main spec step grew by 707 s, about half of the stand-in's thread
+time, which is what two cores shared with it should give. The stand-in alone, under ``taskset
+-c 0,1`` with the study on the other cores, took 7 min 49 s (``signoff run
+signoff/level_shifter_rc.toml``, two runs at a time). The 8-core time is
+given under the final run below.
 
 With the double-pulse rows, the release clamps and the wider latch PMOS, CI
 ended in 38.3 minutes on 2 cores, under the 45-minute aim. That run was

@@ -352,10 +352,14 @@ fixes are in ``doc/mux_level_shifter.rst``.
      - serious
      - The block is signed off on the extraction without wire resistance
        (45.7 s a run), and the worst corner is run with wire resistance as a
-       study. The item stays open as a tool row.
-     - ``release1:view:rc_extraction`` in ``signoff/pending`` and the study
-       at ss_hot in ``doc/mux_level_shifter.rst``, where every row still holds
-       with wire resistance but delay_rise keeps only 31 ps.
+       study. The item stays open as a tool row. Later the supply grid cut
+       what wire resistance takes from the margins, and a stand-in holds the
+       block on the rc extraction at ss_hot in CI: delay_rise,
+       delay_rise_after_slew and the four cmti cases, each on its history
+       that wire resistance moves most.
+     - ``release1:view:rc_extraction`` in ``signoff/pending``,
+       ``signoff/level_shifter_rc.toml``, and the rc study at every corner in
+       ``doc/mux_level_shifter.rst`` (Wire resistance).
 
 Short pulses and close edges
 ----------------------------

@@ -244,7 +244,7 @@ doc/figures/render_layout.py build/gds/mux_level_shifter.gds
 doc/figures/mux_level_shifter.png`` (KLayout, wells, diffusion, poly and
 metals only).
 
-The block is one flat cell of 111.9 um by 81.1 um (9079.0 um2). The floating
+The block is one flat cell of 112.1 um by 81.6 um (9148.7 um2). The floating
 domain sits in one deep n-well tub of 110.8 um by 49.7 um, closed by an n-well
 ring with n+ taps at VDDH. The floating cells are drawn bare, with their rows
 and rings but without tubs of their own, and stand in three rows inside it:
@@ -272,12 +272,31 @@ columns of the two halves stand at mirror positions. VX and VY each lie
 between their own half's switch nodes (P5 and N5 around VX, N10 and P10
 around VY), five tracks apart, and span the same length. With them side by
 side they had 18.6 fF between them and delay_rise was 0.11 ns longer at
-ss_hot, because the latch's flip doubles that capacitance. VDDH and VSSH join
-the rings by met1 ties, and the tub ring carries VDDH round the domain.
+ss_hot, because the latch's flip doubles that capacitance.
 
-Every port is a pin in the top cell (VIN, VDDL and VSSL on the pulse
-generator, VDDH on the tub ring, VSSH on a p+ ring, HSG and VOUT on their
-cells' risers). VX, VY, SEL, VA, VB, DS, DR, NS and NR carry text labels.
+The supplies run over the rings on met5 (``easel/grid.py``, drawn by
+``supply_grid`` in the block generator). VDDH is a 2 um frame over the tub
+ring, with 1.8 um strips over the outer edges and the sides of every PMOS
+ring, joined to the frame. VSSH is a 1.8 um strip along the top of the
+channel, with strips up the sides and along the lower edges of the top row's
+NMOS rings, and 2 um links at both ends of the channel, outside its tracks,
+down to strips over the outer ends of the NMOS mirror rings. VDDL and VSSL get
+strips along the pulse generator's outer ring edges and sides. Each strip
+meets its ring's met1 strap through via stacks (via, via2, via3 and via4, a
+met4 pad of 1.18 um), at least 3 um apart, wherever every metal is free; the
+stacks of the two mirrored halves stand at mirror places. 209 stacks join
+the four nets. Two nets' strips keep 1.6 um (m5.2) apart at the middle of
+the gap between their rows, so neither takes the ring edges that face that
+gap, and gaps under 1.6 um between one net's strips are filled. The strips
+leave the cells' insides and the channel bare, because metal over them loads
+the signal nets (Wire resistance, below). VDDH and VSSH also still join the
+rings by the met1 ties of the first layout.
+
+Every port is a pin in the top cell: VIN on the pulse generator, VDDH on the
+bottom side of the frame, VSSH on the strip along the channel's top, VDDL on
+the strip under the pulse generator's PMOS ring, VSSL on the strip over its
+NMOS ring, HSG and VOUT on their cells' risers. VX, VY,
+SEL, VA, VB, DS, DR, NS and NR carry text labels.
 The block passes both DRC decks, LVS and extraction in ``signoff run
 signoff/level_shifter.toml``, and our guard-ring check finds 402 transistors
 in their rings and one tub (``make check-guard-rings``).
@@ -494,10 +513,12 @@ equation. ``tests/test_stress.py`` covers the post script.
 Results on the extracted block
 ------------------------------
 
-Every figure of this section comes from one ``signoff run
-signoff/level_shifter.toml`` on 2026-12-22, on Magic's extraction of the block
-with wire capacitance and no wire resistance (``parasitics = "c"``, see Wire
-resistance below). Every binding row is met at every corner.
+Every figure of this section comes from the ``signoff run
+signoff/level_shifter.toml`` of one CI run (``.ci/run`` on a fresh clone of
+main at commit ee84074, 2026-12-22, the layout with the supply grid), on
+Magic's extraction of the block with wire capacitance and no wire resistance
+(``parasitics = "c"``, see Wire resistance below), except where a paragraph
+names another run. Every binding row is met at every corner.
 
 .. list-table:: Transfer (ns, and pJ for the energy stretch row)
    :header-rows: 1
@@ -511,63 +532,64 @@ resistance below). Every binding row is met at every corner.
      - energy, VSSH 0
      - energy, VSSH 5
    * - tt
-     - 1.418
-     - 0.910
-     - 1.089
-     - 0.825
-     - 18.3
-     - 21.8
+     - 1.438
+     - 0.921
+     - 1.102
+     - 0.834
+     - 18.5
+     - 22.0
    * - ss_hot
-     - 2.104
-     - 1.368
-     - 1.657
-     - 1.245
-     - 12.8
-     - 16.9
+     - 2.132
+     - 1.383
+     - 1.676
+     - 1.258
+     - 12.9
+     - 17.0
    * - ff_cold
-     - 1.101
-     - 0.683
-     - 0.822
-     - 0.612
-     - 31.8
-     - 33.3
+     - 1.116
+     - 0.692
+     - 0.832
+     - 0.618
+     - 32.0
+     - 33.6
    * - sf_hot
-     - 1.665
-     - 1.122
-     - 1.315
-     - 1.012
-     - 15.6
-     - 19.6
+     - 1.687
+     - 1.135
+     - 1.330
+     - 1.023
+     - 15.7
+     - 19.8
    * - fs_cold
-     - 1.318
-     - 0.777
-     - 0.969
-     - 0.702
-     - 25.4
-     - 26.9
+     - 1.336
+     - 0.786
+     - 0.982
+     - 0.710
+     - 25.6
+     - 27.1
    * - ss_hot_hv
-     - 2.063
-     - 1.228
-     - 1.661
-     - 1.131
-     - 22.8
-     - 27.7
-   * - ss_cold_hv
-     - 1.654
-     - 1.035
-     - 1.441
-     - 1.028
+     - 2.090
+     - 1.242
+     - 1.680
+     - 1.143
      - 23.0
-     - 27.6
+     - 27.9
+   * - ss_cold_hv
+     - 1.675
+     - 1.046
+     - 1.457
+     - 1.039
+     - 23.2
+     - 27.8
 
 The worst delay is the rising edge inside the select's release window at
-ss_hot with VSSH at 0, 2.104 ns against the 2.5 ns row (2.207 ns with the
-latch PMOS at W 1.68 and no clamps, 2.337 ns before the NMOS interlock and the
-new pulse generator). The extracted pulses are 0.41 to 1.02 ns long
-(``doc/pulse_generator.rst``), about 2.8 times the schematic's, so the energy
-is 12.8 to 33.3 pJ and the stretch row stays missed by 2.6 to 6.7 times. The
-clamps and the wider latch PMOS together raised it by 0.7 to 5.6 pJ at each
-point. We did not run them apart.
+ss_hot with VSSH at 0, 2.132 ns against the 2.5 ns row (2.104 ns before the
+supply grid, whose metal loads the signal nets, 2.207 ns with the latch PMOS
+at W 1.68 and no clamps, 2.337 ns before the NMOS interlock and the new pulse
+generator). With wire resistance it is 2.216 ns (Wire resistance, below). The
+extracted pulses are 0.41 to 1.02 ns long (``doc/pulse_generator.rst``), about
+2.8 times the schematic's, so the energy is 12.9 to 33.6 pJ and the stretch
+row stays missed by 2.6 to 6.7 times. The clamps and the wider latch PMOS
+together raised it by 0.7 to 5.6 pJ at each point. We did not run them apart.
 
 .. list-table:: CMTI at 50 V/ns, plateau 1.5 V (margins in V, delays in ns)
    :header-rows: 1
@@ -583,14 +605,14 @@ point. We did not run them apart.
      - rise after slew
      - fall after slew
    * - tt
-     - 2.498
-     - 2.498
-     - 2.498
+     - 2.499
      - 2.499
      - 2.498
      - 2.499
-     - 1.589
-     - 1.197
+     - 2.498
+     - 2.499
+     - 1.614
+     - 1.215
    * - ss_hot
      - 2.248
      - 2.248
@@ -598,26 +620,26 @@ point. We did not run them apart.
      - 2.248
      - 2.248
      - 2.248
-     - 2.331
-     - 1.782
+     - 2.362
+     - 1.806
    * - ff_cold
      - 2.749
      - 2.749
      - 2.747
      - 2.749
      - 2.747
-     - 2.748
-     - 1.213
-     - 0.898
+     - 2.749
+     - 1.233
+     - 0.915
    * - sf_hot
      - 2.248
      - 2.248
      - 2.248
+     - 2.249
      - 2.248
      - 2.248
-     - 2.248
-     - 1.790
-     - 1.381
+     - 1.813
+     - 1.398
    * - fs_cold
      - 2.749
      - 2.749
@@ -625,17 +647,17 @@ point. We did not run them apart.
      - 2.749
      - 2.748
      - 2.749
-     - 1.485
-     - 1.078
+     - 1.508
+     - 1.099
    * - ss_hot_hv
      - 2.748
      - 2.748
      - 2.747
-     - 2.748
+     - 2.749
      - 2.747
      - 2.748
-     - 2.268
-     - 1.778
+     - 2.300
+     - 1.804
    * - ss_cold_hv
      - 2.749
      - 2.749
@@ -643,16 +665,17 @@ point. We did not run them apart.
      - 2.749
      - 2.748
      - 2.749
-     - 1.804
-     - 1.538
+     - 1.827
+     - 1.559
 
 The margins sit within 15 mV of vfloat / 2, so VOUT barely moves through any
 slew, as on the schematic. At 200 V/ns (stretch rows) the least margin is
-2.240 V. Over the 40 mismatch samples at tt the four margins stay between
-2.4976 and 2.4987 V, with a spread of at most 0.1 mV between the least and
+2.242 V. Over the 40 mismatch samples at tt the four margins stay between
+2.4977 and 2.4989 V, with a spread of at most 0.1 mV between the least and
 the greatest sample of a row. The tightest cmti figure is the delay after a
-falling slew at ss_hot, 2.331 ns (2.422 ns before the clamps and the wider
-latch PMOS). A set 5 ns after the slew must first pull
+falling slew at ss_hot, 2.362 ns (2.331 ns before the supply grid, 2.422 ns
+before the clamps and the wider latch PMOS), and 2.434 ns with wire
+resistance. A set 5 ns after the slew must first pull
 DS back from VDDH, and it was 2.73 ns with the first cut of the new
 generator, whose set pulse at ss_hot was 0.84 ns. The chains were lengthened
 until it held (``doc/pulse_generator.rst``).
@@ -666,33 +689,33 @@ until it held (``doc/pulse_generator.rst``).
      - gate stress
      - drain above VDDH
    * - tt
-     - 0.959
-     - -0.118
-     - -0.018
+     - 0.960
+     - -0.116
+     - -0.029
    * - ss_hot
      - 1.434
-     - 0.106
-     - 0.008
+     - 0.107
+     - -0.002
    * - ff_cold
-     - 0.569
-     - -0.588
-     - -0.123
+     - 0.561
+     - -0.586
+     - -0.129
    * - sf_hot
      - 1.626
-     - 0.157
-     - -0.220
+     - 0.159
+     - -0.230
    * - fs_cold
-     - 0.510
-     - -0.604
-     - -0.050
+     - 0.511
+     - -0.601
+     - -0.061
    * - ss_hot_hv
-     - 0.468
-     - -0.638
-     - -0.033
+     - 0.469
+     - -0.636
+     - -0.043
    * - ss_cold_hv
-     - 0.658
-     - -0.614
-     - -0.233
+     - 0.659
+     - -0.612
+     - -0.243
 
 The drain stress row is held by the set pulldown MS, whose drain sits at VDDH
 less the diode's Vsg while VSSH is parked at 5 V. The
@@ -711,11 +734,14 @@ Short pulses
 
 Every pulse settles within the 2.5 ns of ``short_pulse_settle`` at every
 corner and both VSSH values. The full sweep ran the bench's deck from the
-``signoff run`` below, with its width list replaced by 52 widths (10 ps steps
+``signoff run`` before the supply grid, with its width list replaced by 52 widths (10 ps steps
 from 0.04 to 0.30 ns, 50 ps steps from 0.35 to 1.5 ns, and 2 ns), each case
 in its own ngspice run, on 2026-12-22, on the block with the release clamps
-and the wider latch PMOS. The table gives the worst settle time of each
-polarity, with the width (ns) and HSG level that set it.
+and the wider latch PMOS, before the supply grid, and was not run again on
+the grid. The table gives the worst settle time of each polarity, with the
+width (ns) and HSG level that set it. On the layout with the grid, the
+bench's own widths read at most 2.031 ns, at ss_hot with VSSH 0 (2.016 ns
+before the grid), in the CI run of this section.
 
 .. list-table:: Settle time after a pulse, full sweep (ns)
    :header-rows: 1
@@ -809,52 +835,54 @@ at ss_hot, ss_hot_hv and sf_hot (``doc/design_review.rst``, DR-25).
      - high runt, VSSH 5
      - low runt, VSSH 5
    * - tt
-     - 1.419 (0.15, 1, VDDH)
-     - 1.130 (0.25, 1, VDDH)
-     - 1.130 (0.25, 0.6, VDDH)
-     - 0.941 (0.2, 1, VDDH)
+     - 1.439 (0.15, 1, VDDH)
+     - 1.151 (0.15, 1, VDDH)
+     - 1.137 (0.25, 0.6, VDDH)
+     - 0.952 (0.25, 1, VDDH)
    * - ss_hot
-     - 2.376 (0.15, 1.5, VDDH)
-     - 1.920 (0.15, 1, VDDH)
-     - 1.753 (0.2, 0.6, VDDH)
-     - 1.425 (0.15, 1, VDDH)
+     - 2.412 (0.15, 1.5, VDDH)
+     - 1.948 (0.15, 1, VDDH)
+     - 1.769 (0.2, 0.6, VDDH)
+     - 1.442 (0.15, 1, VDDH)
    * - ff_cold
-     - 1.090 (0.15, 1.5, VDDH)
-     - 0.848 (0.15, 0.6, VDDH)
-     - 0.866 (0.25, 0.6, VDDH)
-     - 0.702 (0.15, 0.6, VDDH)
+     - 1.100 (0.15, 1.5, VDDH)
+     - 0.855 (0.15, 1, VDDH)
+     - 0.877 (0.25, 0.6, VDDH)
+     - 0.707 (0.15, 0.6, VDDH)
    * - sf_hot
-     - 1.744 (0.15, 1, VDDH)
-     - 1.512 (0.15, 1, VDDH)
-     - 1.513 (0.25, 0.6, VSSH)
-     - 1.192 (0.15, 0.6, VDDH)
+     - 1.766 (0.15, 1, VDDH)
+     - 1.531 (0.15, 1, VDDH)
+     - 1.523 (0.25, 0.6, VSSH)
+     - 1.205 (0.15, 0.6, VDDH)
    * - fs_cold
-     - 1.283 (0.2, 1.5, VDDH)
-     - 1.001 (0.2, 1, VDDH)
-     - 0.966 (0.2, 0.6, VDDH)
-     - 0.809 (0.15, 0.6, VDDH)
+     - 1.300 (0.2, 1.5, VDDH)
+     - 1.013 (0.25, 1, VDDH)
+     - 0.976 (0.2, 0.6, VDDH)
+     - 0.816 (0.15, 0.6, VDDH)
    * - ss_hot_hv
-     - 2.317 (0.15, 1.5, VDDH)
-     - 1.938 (0.15, 1, VDDH)
-     - 1.614 (0.2, 0.6, VDDH)
-     - 1.307 (0.2, 1, VDDH)
+     - 2.351 (0.15, 1.5, VDDH)
+     - 1.958 (0.15, 1, VDDH)
+     - 1.627 (0.2, 0.6, VDDH)
+     - 1.325 (0.2, 1, VDDH)
    * - ss_cold_hv
-     - 1.825 (0.15, 1.5, VDDH)
-     - 1.621 (0.2, 1, VDDH)
-     - 1.388 (0.25, 0.6, VSSH)
-     - 1.185 (0.2, 1, VDDH)
+     - 1.851 (0.15, 1.5, VDDH)
+     - 1.637 (0.2, 1, VDDH)
+     - 1.397 (0.25, 0.6, VSSH)
+     - 1.197 (0.2, 1, VDDH)
 
-The figures are from the ``signoff run`` of this section. The binding case
-is a 0.15 ns runt, which the generator swallows whole at ss_hot, so the last
-edge is a lone unboosted set from rest with HSG at VDDH (DR-28). The
-redundant-reset case of DR-25 (0.2 ns runt, 1 ns gap) now settles in
-2.306 ns at ss_hot, VSSH 0. We compared the bench once with a second
+The figures are from the ``signoff run`` of this section, on the layout with
+the supply grid (2.376 ns at worst before it). The binding case is a 0.15 ns
+runt, which the generator swallows whole at ss_hot, so the last edge is a
+lone unboosted set from rest with HSG at VDDH (DR-28). The redundant-reset
+case of DR-25 (0.2 ns runt, 1 ns gap) now settles in 2.346 ns at ss_hot,
+VSSH 0. With wire resistance the worst case at ss_hot, VSSH 0, reaches
+2.519 ns, past the row's 2.5 ns (Wire resistance, below). We compared the bench once with a second
 simulation: a deck of our own with the same three edges on the block of
 DR-25, stepped at 5 ps at most and read from its written waveform, gave
 3.140 ns where the bench (50 ps ceiling) gave 3.132 ns.
 
-A wider sweep ran outside CI on the netlists of that ``signoff run``, with
-our own deck (50 ps ceiling, settle read from the written waveform): runts of
+A wider sweep ran outside CI on the netlists of the ``signoff run`` before
+the supply grid, and was not run again on the grid, with our own deck (50 ps ceiling, settle read from the written waveform): runts of
 0.05 to 0.5 ns in 0.05 ns steps, gaps of 0.3, 0.45, 0.6, 0.8, 1, 1.25, 1.5
 and 2 ns, both polarities and both HSG levels, at ss_hot, ss_hot_hv, sf_hot
 and ss_cold_hv with VSSH 0 (1,280 runs, 2026-12-22). The worst was 2.372 ns
@@ -865,76 +893,430 @@ ss_hot_hv.
 Wire resistance
 ~~~~~~~~~~~~~~~
 
-The figures of this subsection were taken on the layout before the NMOS
-interlock and the present pulse generator, and were not run again.
+The rows above run on Magic's extraction with wire capacitance and no wire
+resistance. signoff's extraction with it (``parasitics = "rc"``) keeps every
+resistor that Magic writes, and where the two differ the figure with wire
+resistance is the one this datasheet trusts. Both are run on the same GDS.
 
-The plan extracts the block with wire resistance. With ``parasitics = "rc"``
-Magic gives 23,796 resistors, of which 12,318 sit on VSSH among 532 nodes and
-7,265 on VDDH. They mesh the isolated p-well, the n-well and the ring taps,
-and the matrix is so dense that one cmti run took 17 min 12 s on one thread
-at ss_hot (``signoff sim ... cmti --corner ss_hot -j 1``, 2026-12-22, on the
-layout before VX and VY were moved apart), against about 47 s with ``"c"``.
-The 68 transfer and cmti runs of the block's rows cannot fit CI's 60 minutes
-that way, so the block is signed off on ``"c"`` and the item stays open in
-``signoff/pending``. Cutting the resistors above 10 kohm from a copy halved the
-time and no more, and ngspice's KLU solver did not finish one history in
-five minutes.
+The rc study at every corner is ``signoff sim`` on a copy of the
+configuration made by ``sed 's/^parasitics = "c"$/parasitics = "rc"/'
+signoff/level_shifter.toml``, with ``--samples 0`` and one cmti history a run
+(``--at only=1,...,13``, the deck's own 50 ps ceiling), on 2026-12-22. The
+figures before the grid are ``signoff sim`` on an early draft of the stand-in's
+configuration at ss_hot. The grid tries are ngspice runs of copies of those
+ss_hot run decks, with the cells replaced by each layout's rc extraction
+(``signoff run signoff/level_shifter_rc.toml --only pex``).
 
-We ran the worst corner on the extraction with wire resistance as a study,
-with ``build/rc_study.toml``, a copy of the configuration made by ``sed
-'s/^parasitics = "c"$/parasitics = "rc"/' signoff/level_shifter.toml`` (``signoff sim build/rc_study.toml cmti --corner ss_hot -j 1 --samples 0
---at slew=50 --at plateau=1.5`` and the same for transfer at VSSH 0, on
-2026-12-22, on the final layout). The cmti run took 21 min 48 s and the
-transfer run 14 min 32 s, while other runs shared the machine.
+**Before the grid.** On the layout without a supply grid (commit 2172d8d) the
+tub's capacitance to the substrate, 0.66 pF from VDDH to VSSL, is recharged
+from VDDH on every slew (33 mA at 50 V/ns, 131 mA at 200 V/ns), and VDDH and
+VSSH reached the cells only through the rings' 0.29 um met1 straps, the met1
+ties between them and the wells. With wire resistance the output buffer's local VDDH lagged the
+port, and at ss_hot the high-rise margin fell from 2.248 to 1.728 V at 50 V/ns
+and from 2.241 to 1.197 V at 200 V/ns (high_rise_rest), and delay_rise at
+VSSH 0 rose from 2.104 to 2.197 ns.
 
-.. list-table:: ss_hot, with and without wire resistance
+**The grid.** We tried four layouts of the met5 grid (``Layout`` above). Metal
+over the cells adds capacitance to the signal nets under it, and that costs
+delay, so each try was judged on both. The margins are the rest histories at
+200 V/ns at ss_hot on rc, one history a run; the delay and the added
+capacitance are from the c extraction (``signoff run ... --only pex`` and the
+transfer deck of the ss_hot run at VSSH 0, rerun with ngspice).
+
+.. list-table:: Grid tries at ss_hot
    :header-rows: 1
-   :widths: 40 16 16
+   :widths: 34 11 11 12 16
 
-   * - figure
-     - c
-     - rc
-   * - delay_rise, VSSH 0 (ns)
-     - 2.337
-     - 2.469
-   * - delay_fall, VSSH 0 (ns)
-     - 1.368
-     - 1.441
-   * - cmti_high_rise (V)
-     - 2.235
-     - 1.710
-   * - cmti_high_fall (V)
-     - 2.247
-     - 2.248
-   * - cmti_low_rise (V)
-     - 2.248
-     - 2.138
-   * - cmti_low_fall (V)
-     - 2.248
-     - 2.130
-   * - cmti_high_rise_select_late (V)
-     - 2.244
-     - 1.718
-   * - delay_rise_after_slew (ns)
-     - 2.275
-     - 2.384
-   * - delay_fall_after_slew (ns)
-     - 1.482
-     - 1.554
-   * - drain above VDDH (V)
-     - 0.008
-     - 0.268
+   * - layout
+     - high rise, rc (V)
+     - low fall, rc (V)
+     - delay_rise, c (ns)
+     - added on VX / VY, c (fF)
+   * - no grid (2172d8d)
+     - 1.197
+     - not run
+     - 2.104
+     - 0 / 0
+   * - met5 bars over every row, VSSH across the channel at 7 places (692e849)
+     - 2.171
+     - 2.184
+     - 2.175
+     - 5.5 / 6.1
+   * - strips over every ring edge, VSSH across at the channel's ends
+     - 2.083
+     - 2.108
+     - 2.161
+     - 2.8 / 3.7
+   * - the same without the strip along the NMOS mirror row's inner edge (1664813, drawn)
+     - 2.062
+     - 2.087
+     - 2.132
+     - 1.7 / 2.7
+   * - the same with VSSH on the top row's NMOS ring sides only
+     - 2.005
+     - 1.931
+     - 2.117
+     - 0.7 / 0.7
 
-Every row still holds with wire resistance, but two figures move enough to
-matter. delay_rise keeps only 31 ps to its limit. The margins with the
-output high and VSSH rising drop by 0.5 V, because VOUT dips exactly during
-the 100 ps slew (to 4.0 V at 12.1 ns in high_rise_rest). The slew drives the
-tub's capacitance to the substrate from VDDH, and with the domain's supplies
-fed only through 0.29 um ring straps and the wells, the local VDDH of the
-output buffer lags the port. Wider VDDH and VSSH straps over the tub should
-make the dip smaller, but that has not been tried. The extraction without
-wire resistance cannot show the dip, so the figures with rc are the ones to
-trust at ss_hot.
+The bars kept these two margins within about 3 % of c at 200 V/ns but cost
+71 ps of delay_rise on c, and the delays are what wire resistance already
+brings nearest their limits. The strip along the
+NMOS mirror row's inner edge lay under the first two channel tracks and added
+4.3 fF to NS and 1.5 fF to NR. Taking VSSH off the top row's NMOS edges cut
+the delay by 15 ps more but dropped the low-fall margin 14 % below c, past the
+10 % we aimed for. The drawn layout keeps all four cmti cases within 10 % of
+c at 200 V/ns at every corner (table below), and costs 28 ps of delay_rise and
+31 ps of delay_rise_after_slew on c against the layout without a grid.
+
+**Every corner.** The rc study of the drawn layout (commit 1664813), with c in
+brackets. The c figures are from the ``signoff run`` of the CI run named under
+Results on the extracted block, on the same layout. The drain column is the
+largest rise of a pulldown drain above VDDH over the 13 histories. A history
+of the rc study ran 112 to 171 s at ss_hot and a transfer run about 15
+minutes, six runs at a time.
+
+.. list-table:: Transfer with wire resistance, c in brackets (ns)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - rise, VSSH 0
+     - rise, VSSH 5
+     - fall, VSSH 0
+     - fall, VSSH 5
+   * - tt
+     - 1.508 (1.438)
+     - 0.993 (0.921)
+     - 1.183 (1.102)
+     - 0.918 (0.834)
+   * - ss_hot
+     - 2.216 (2.132)
+     - 1.466 (1.383)
+     - 1.769 (1.676)
+     - 1.352 (1.258)
+   * - ff_cold
+     - 1.172 (1.116)
+     - 0.754 (0.692)
+     - 0.898 (0.832)
+     - 0.692 (0.618)
+   * - sf_hot
+     - 1.760 (1.687)
+     - 1.209 (1.135)
+     - 1.414 (1.330)
+     - 1.107 (1.023)
+   * - fs_cold
+     - 1.394 (1.336)
+     - 0.856 (0.786)
+     - 1.053 (0.982)
+     - 0.792 (0.710)
+   * - ss_hot_hv
+     - 2.172 (2.090)
+     - 1.322 (1.242)
+     - 1.769 (1.680)
+     - 1.234 (1.143)
+   * - ss_cold_hv
+     - 1.769 (1.675)
+     - 1.138 (1.046)
+     - 1.568 (1.457)
+     - 1.147 (1.039)
+
+.. list-table:: CMTI at 50 V/ns with wire resistance, c in brackets (margins and drain in V, delays in ns)
+   :header-rows: 1
+   :widths: 13 13 13 13 13 13 13 13
+
+   * - corner
+     - high rise
+     - high fall
+     - low rise
+     - low fall
+     - rise after slew
+     - fall after slew
+     - drain above VDDH
+   * - tt
+     - 2.461 (2.499)
+     - 2.470 (2.499)
+     - 2.467 (2.498)
+     - 2.470 (2.499)
+     - 1.673 (1.614)
+     - 1.288 (1.215)
+     - 0.071 (-0.029)
+   * - ss_hot
+     - 2.204 (2.248)
+     - 2.215 (2.248)
+     - 2.208 (2.248)
+     - 2.212 (2.248)
+     - 2.434 (2.362)
+     - 1.893 (1.806)
+     - 0.106 (-0.002)
+   * - ff_cold
+     - 2.716 (2.749)
+     - 2.723 (2.749)
+     - 2.720 (2.747)
+     - 2.725 (2.749)
+     - 1.284 (1.233)
+     - 0.976 (0.915)
+     - -0.033 (-0.129)
+   * - sf_hot
+     - 2.206 (2.248)
+     - 2.215 (2.248)
+     - 2.211 (2.248)
+     - 2.214 (2.249)
+     - 1.882 (1.813)
+     - 1.480 (1.398)
+     - -0.105 (-0.230)
+   * - fs_cold
+     - 2.715 (2.749)
+     - 2.727 (2.749)
+     - 2.720 (2.748)
+     - 2.724 (2.749)
+     - 1.552 (1.508)
+     - 1.156 (1.099)
+     - 0.030 (-0.061)
+   * - ss_hot_hv
+     - 2.707 (2.748)
+     - 2.717 (2.748)
+     - 2.711 (2.747)
+     - 2.715 (2.749)
+     - 2.362 (2.300)
+     - 1.884 (1.804)
+     - 0.067 (-0.043)
+   * - ss_cold_hv
+     - 2.714 (2.749)
+     - 2.726 (2.749)
+     - 2.720 (2.748)
+     - 2.724 (2.749)
+     - 1.915 (1.827)
+     - 1.659 (1.559)
+     - -0.148 (-0.243)
+
+.. list-table:: CMTI at 200 V/ns with wire resistance, c in brackets (margins and drain in V, delays in ns)
+   :header-rows: 1
+   :widths: 13 13 13 13 13 13 13 13
+
+   * - corner
+     - high rise
+     - high fall
+     - low rise
+     - low fall
+     - rise after slew
+     - fall after slew
+     - drain above VDDH
+   * - tt
+     - 2.335 (2.494)
+     - 2.381 (2.497)
+     - 2.364 (2.497)
+     - 2.356 (2.495)
+     - 1.674 (1.612)
+     - 1.288 (1.216)
+     - 0.345 (-0.033)
+   * - ss_hot
+     - 2.060 (2.242)
+     - 2.138 (2.247)
+     - 2.112 (2.247)
+     - 2.087 (2.243)
+     - 2.433 (2.357)
+     - 1.892 (1.805)
+     - 0.390 (-0.001)
+   * - ff_cold
+     - 2.595 (2.746)
+     - 2.631 (2.747)
+     - 2.622 (2.747)
+     - 2.619 (2.747)
+     - 1.285 (1.240)
+     - 0.976 (0.911)
+     - 0.244 (-0.127)
+   * - sf_hot
+     - 2.065 (2.242)
+     - 2.135 (2.246)
+     - 2.108 (2.246)
+     - 2.090 (2.244)
+     - 1.883 (1.812)
+     - 1.480 (1.396)
+     - 0.191 (-0.225)
+   * - fs_cold
+     - 2.596 (2.746)
+     - 2.636 (2.747)
+     - 2.621 (2.747)
+     - 2.616 (2.746)
+     - 1.552 (1.503)
+     - 1.156 (1.101)
+     - 0.307 (-0.059)
+   * - ss_hot_hv
+     - 2.570 (2.743)
+     - 2.633 (2.747)
+     - 2.610 (2.746)
+     - 2.592 (2.744)
+     - 2.364 (2.292)
+     - 1.884 (1.803)
+     - 0.354 (-0.046)
+   * - ss_cold_hv
+     - 2.594 (2.745)
+     - 2.639 (2.747)
+     - 2.623 (2.747)
+     - 2.617 (2.746)
+     - 1.913 (1.827)
+     - 1.659 (1.555)
+     - 0.131 (-0.241)
+
+With wire resistance every row of the transfer and cmti benches holds at
+every corner. The cmti margins at
+200 V/ns stay within 8.1 % of their c figures (the aim was 10 %), the worst
+being high rise at ss_hot (2.060 against 2.242 V) and at sf_hot (7.9 %), and
+the pulldown drains rise at most 0.390 V above VDDH (ss_hot, 200 V/ns),
+under the 0.5 V of the interface_excursion stretch row, which reads 0.106 V
+at 50 V/ns. Wire resistance adds 55 to 111 ps to every delay of the transfer
+bench and 44 to 104 ps to the delays after a slew. The figure nearest its limit is
+delay_rise_after_slew at ss_hot, 2.434 ns against 2.5 ns (2.362 ns on c).
+
+**Runt then edge.** Beyond the study's two benches, the double_pulse deck of
+the CI run above at ss_hot with VSSH 0 was rerun with ngspice on the rc
+netlist of the same layout, its 36 cases split over 12 copies of the deck
+(2026-12-23). The worst case, a 0.2 ns high runt, a 1.5 ns gap and HSG at
+VDDH, settles in 2.519 ns, past the 2.5 ns of double_pulse_settle, against
+2.349 ns for the same case on c, where the worst is 2.412 ns; the 0.15 ns
+runt reads 2.500 ns. The row is met on the extraction that the block is
+signed off on, and missed by 19 ps on the one that this datasheet trusts. In
+copies of the rc netlist with every resistor under 1 kohm set to 1 mohm, the
+case read 2.472 ns with that done on VDDL and VSSL and 2.474 ns with it done
+on the signal nets; the copy with it done on VDDH and VSSH had not finished
+after about five minutes and was stopped. No one part of the wiring holds the 170 ps,
+so no repair was tried. The stand-in does not hold this row: the 36 cases
+take about 70 minutes of one core on rc. It stays open (Open, below). The
+short_pulse rows were not run with wire resistance.
+
+What is left between rc and c, 4.8 to 8.1 % of the margin at ss_hot and
+200 V/ns, was bounded with copies of the rc netlist, on high_rise_after at
+ss_hot and 200 V/ns (ngspice on the study's run deck, 2026-12-23). As
+extracted it reads 2.060 V, and on c 2.242 V. With every resistor of 1 kohm
+or more set to 1 ohm, which makes the well and tap meshes ideal and leaves the
+metal as extracted, it read 2.239 V. With every resistor under 1 kohm set to
+10 mohm, which makes the metal ideal and leaves the wells, it read 2.242 V.
+The loss is therefore the drop of the tub's displacement current along the
+metal between the cells and the ports: ideal metal removes it, and so do
+ideal wells, which then carry that current beside the metal. The met5 grid is
+a small part of that metal (about 0.4 ohm from the VDDH pin on the frame's
+bottom side to its top, at met5's 29 mohm a square), so what limits
+the grid is what it does not replace, the rings' 0.29 um straps and the
+cells' own met1 and met2 ties, which we infer but did not split apart.
+
+**The stand-in in CI.** ``signoff/level_shifter_rc.toml`` holds the block on
+signoff's rc extraction at ss_hot, in CI beside the main run, with rows of our
+own at the specification's limits: delay_rise at VSSH 0, the four binding cmti
+cases at 50 V/ns, each on the history just after an edge (the one that wire
+resistance moves most at ss_hot, by 34 to 44 mV, although the rest history
+is never more than 0.5 mV behind it), and delay_rise_after_slew, the figure
+nearest its limit with wire resistance. The transfer and the four margins run
+a short form with a 100 ps step ceiling (``ceiling`` in both decks);
+delay_rise_after_slew keeps the cmti deck's 50 ps, because a 100 ps ceiling
+moved it by 27 ps at ss_hot on an earlier layout (``doc/ci_time.rst``).
+
+.. list-table:: The stand-in's short form against the full form, rc at ss_hot
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - row
+     - short form
+     - full form
+   * - rc_delay_rise (ns)
+     - 2.245
+     - 2.216
+   * - rc_cmti_high_rise, high_rise_after (V)
+     - 2.205
+     - 2.204
+   * - rc_cmti_high_fall, high_fall_after (V)
+     - 2.215
+     - 2.215
+   * - rc_cmti_low_rise, low_rise_after (V)
+     - 2.210
+     - 2.208
+   * - rc_cmti_low_fall, low_fall_after (V)
+     - 2.220
+     - 2.212
+   * - rc_delay_rise_after_slew (ns)
+     - 2.434
+     - 2.434
+
+The short form reads delay_rise 28 ps long and the low-fall margin 8 mV high;
+both are far from their limits. The short form is the first column of
+``signoff run signoff/level_shifter_rc.toml`` on 2026-12-22 (commit 9aaea33,
+``taskset -c 0,1``, 7 min 49 s alone), the full form the study.
+
+**Where the time goes.** One history at ss_hot was rerun from its run deck
+with ngspice 45 and ``rusage all`` after the transient, on one thread, while
+other runs shared the machine (2026-12-22 and 23): high_rise_after at 50 V/ns
+on the drawn layout unless a row says otherwise. The KLU and pivrel rows ran
+high_rise_rest on the layouts named.
+
+.. list-table:: One cmti history, one thread
+   :header-rows: 1
+   :widths: 36 10 14 14 14
+
+   * - netlist and option
+     - steps
+     - Newton iterations
+     - analysis (s)
+     - factoring (s)
+   * - c
+     - 698
+     - 1,698
+     - 2.2
+     - 0.3
+   * - rc
+     - 697
+     - 1,734
+     - 120.8
+     - 97.2
+   * - rc, 100 ps ceiling
+     - 379
+     - 996
+     - 62.5
+     - 50.8
+   * - rc of the first and the bars layouts, ``.options klu``
+     - stopped
+     -
+     -
+     -
+   * - rc of the bars layout, ``.options pivrel=1e-2``
+     - 697
+     - 1,435
+     - 106.1 (106.5 without)
+     - 83.6
+   * - rc at 200 V/ns
+     - 702
+     - 1,750
+     - 141.9
+     - 113.7
+   * - rc at 200 V/ns, resistors above 1 Mohm left out
+     - 702
+     - 1,750
+     - 98.4 (margin unchanged)
+     - 77.8
+   * - rc at 200 V/ns, resistors above 10 kohm left out
+     - 702
+     - 1,749
+     - 47.6 (margin 3.4 mV lower)
+     - 35.1
+
+The step count is the same with and without wire resistance, because the
+deck's 50 ps ceiling sets it. What grows is each step: about 56 times the
+time, four fifths of it in factoring the circuit matrix. The rc meshes are
+dense. The 584 nodes of VSSH have a median of 55 resistors each and up to
+147, and 11,435 of the 31,064 resistors are above 1 Mohm, up to 1e15 ohm.
+ngspice's default solver here is Sparse 1.3. Its KLU solver, the field's
+choice for large linear networks, stopped with "Timestep too small" 23 ps into
+the run on the first layout's rc netlist and 61 ps into it on the bars
+layout's; the spread of the resistors over 16 decades may be why,
+but we did not trace it. pivrel changed nothing. A higher ceiling halves the
+time, and the stand-in uses it. Leaving out the 11,435 resistors above
+1 Mohm cut a third of the time and moved nothing, and leaving out those
+above 10 kohm cut two thirds and moved the margin by 3.4 mV, but either is
+a netlist of our own and not signoff's extraction, so the stand-in does not
+use it. On the layout side, the grid's stacks and
+strips add resistors: the bars layout had 31,265 with stacks at least 3 um
+apart and 29,640 with 6 um, and the layout without a grid 25,518. We did not
+try a layout with fewer well tiles. The whole row set on rc, about 33 hours
+of one core, cannot fit CI, so the block stays on c at every corner and
+``release1:view:rc_extraction`` stays open.
 
 Results on the schematic
 ------------------------
@@ -1386,10 +1768,9 @@ Extracted estimate
 
 Before the block was laid out, a scratch netlist that replaced every cell
 subcircuit with the cell's own extracted netlist (cell parasitics, no wires
-between cells) gave delays after a slew of 2.03 and 1.46 ns at ss_hot. The
-laid-out block gives 2.275 and 1.482 ns there (Results on the extracted block
-above), so the wires between the cells added 0.25 ns to the rising edge and
-almost nothing to the falling one.
+between cells) gave delays after a slew of 2.03 and 1.46 ns at ss_hot. The first
+laid-out block gave 2.275 and 1.482 ns there, so the wires between the cells
+added 0.25 ns to the rising edge and almost nothing to the falling one.
 
 Energy
 ------
@@ -1422,11 +1803,18 @@ Open
 
 - The block is signed off on the extraction without wire resistance, because
   the one with it cannot be simulated within CI's time (Wire resistance
-  above). ``release1:view:rc_extraction`` in ``signoff/pending`` holds this.
-- The energy stretch row is missed at every corner (15.7 to 41.2 pJ).
+  above). ``release1:view:rc_extraction`` in ``signoff/pending`` holds this,
+  and the rc stand-in holds delay_rise, delay_rise_after_slew and the four
+  cmti cases with wire resistance at ss_hot in CI.
+- With wire resistance the runt-then-edge settle time at ss_hot with VSSH 0
+  reaches 2.519 ns for a 0.2 ns high runt and a 1.5 ns gap, past the 2.5 ns
+  of double_pulse_settle, which the block meets on the extraction without it
+  (2.412 ns at worst). Neither the stand-in nor the rc study gates it.
+- The energy stretch row is missed at every corner (12.9 to 33.6 pJ).
 - The gate stress stretch row is missed at five corners, through the
   receiver's N1 overshoot and the 5.5 V supply itself, and the pulse
   generator's gate drivers reach 2.01 V at fs_cold against their 1.95 V
   rating.
-- delay_rise keeps 0.16 ns to its limit at ss_hot, and the extraction with
-  wire resistance reads it longer (Wire resistance above).
+- delay_rise keeps 0.37 ns to its limit at ss_hot on the extraction without
+  wire resistance and 0.28 ns with it, and delay_rise_after_slew 0.14 and
+  0.07 ns (Wire resistance above).

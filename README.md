@@ -23,7 +23,7 @@ The test command of the project is `make check`. CI runs `.ci/run`, which instal
 
 The sign-off tool is `signoff`. The project needs it on every machine, because `make check` runs it. `signoff help`, `signoff help drawn` and `signoff help project` describe it. It runs DRC in KLayout and Magic, LVS with Netgen, parasitic extraction, and our own benches on the extracted netlist over corners and mismatch. Reports and tool logs go to build/signoff/.
 
-The specification is signoff/level_shifter.limits.toml, and signoff/level_shifter.toml names the cells and their views. It holds the MUX shifter on Magic's extraction without wire resistance, at every corner. signoff/level_shifter_rc.toml is the rc stand-in: the same block on signoff's extraction with wire resistance, at ss_hot only, with rows of our own for delay_rise and the four binding cmti cases (doc/mux_level_shifter.rst, Wire resistance). Only the last line of a run counts:
+The specification is signoff/level_shifter.limits.toml, and signoff/level_shifter.toml names the cells and their views. It holds the MUX shifter on Magic's extraction without wire resistance, at every corner. signoff/level_shifter_rc.toml is the rc stand-in: the same block on signoff's extraction with wire resistance, at ss_hot only, with rows of our own for delay_rise, delay_rise_after_slew and the four binding cmti cases (doc/mux_level_shifter.rst, Wire resistance). Only the last line of a run counts:
 
 - `SIGNOFF PASS` means that every check passed. Only this is signed off.
 - `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. This is expected while the design is being built, and `make check` passes.
@@ -56,10 +56,10 @@ xschem stops without writing a netlist when `$HOME/.xschem` is missing, so that 
 
 | folder | contents |
 |---|---|
-| easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs, the row, ring and tub stacker, routing, the guard-ring check, and the device-stress script that the cmti bench runs after each run (`easel/stress.py`, standard library only, run by `python3`) |
+| easel/ | the library: technology rules, device primitives, arrays, mirrors, latches, rings, tubs, the row, ring and tub stacker, routing, met5 supply grids joined to rings by via stacks, the guard-ring check, and the device-stress script that the cmti bench runs after each run (`easel/stress.py`, standard library only, run by `python3`) |
 | easel/cells/ | the cell generators and the block generator (mux_level_shifter), which write build/gds/CELL.gds |
 | xschem/ | schematics and symbols of every cell, the block schematic mux_level_shifter.sch, and the testbenches |
-| signoff/ | the sign-off configuration, the specification and the pending list |
+| signoff/ | the sign-off configurations (the block on every corner, and the rc stand-in), the specification and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes: the cells, the HSG receiver, the pulse generator, the MUX shifter's datasheet, the doubling table, the CI time table and the design-review table |
 | doc/figures/ | pictures for the notes, and `render_layout.py`, which draws a cell's layout to a PNG (`python doc/figures/render_layout.py build/gds/CELL.gds doc/figures/CELL.png [--width PIXELS]`) |
