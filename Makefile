@@ -85,8 +85,8 @@ check-guard-rings: $(LAYOUTS) | $(SETUP)
 	$(PYTHON) -m easel.check $(LAYOUTS)
 
 # The block on the extraction without wire resistance at every corner, and beside it the rc stand-in on one
-# core: its six runs take about 13 minutes of one thread, which run while the main run's 150 shorter runs
-# share the other cores. Each run's output is printed whole when it ends.
+# thread: its six runs take about 13 minutes of it, while the main run's 150 shorter runs share the cores.
+# Each run's output is printed whole when it ends.
 check: all test check-guard-rings
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff signoff-rc
 

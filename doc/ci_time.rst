@@ -242,8 +242,10 @@ the aim and under the 60-minute limit; against the busy run of 38.3 minutes
 below, the main spec step grew by 707 s, about half of the stand-in's thread
 time, which is what two cores shared with it should give. The stand-in alone, under ``taskset
 -c 0,1`` with the study on the other cores, took 7 min 49 s (``signoff run
-signoff/level_shifter_rc.toml``, two runs at a time). The 8-core time is
-given under the final run below.
+signoff/level_shifter_rc.toml``, two runs at a time). On all 8 cores of the
+idle machine, ``bash .ci/run`` on a fresh clone of main at commit ea06d1d
+took 771 s (12.9 min) with 298 tests; there the stand-in, on its one
+thread, ended last (spec 704 s against the main run's 639 s).
 
 With the double-pulse rows, the release clamps and the wider latch PMOS, CI
 ended in 38.3 minutes on 2 cores, under the 45-minute aim. That run was

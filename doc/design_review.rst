@@ -555,3 +555,20 @@ the rc extraction. Its findings are DR-27 and DR-28.
        weakened to catch it.
      - The ``doubled_mirror`` [[fault]] of ``signoff/level_shifter.toml``
        (``release = true``).
+   * - DR-30
+     - With wire resistance an unboosted set after a runt settles late
+     - Found by a probe after the supply grid: the double_pulse deck of a CI
+       run at ss_hot, VSSH 0, rerun with ngspice on the rc netlist of the
+       same layout. A 0.2 ns high runt, a 1.5 ns gap and HSG at VDDH settle
+       in 2.519 ns (0.15 ns runt: 2.500 ns), against 2.349 ns on the
+       extraction without wire resistance, where the worst case is
+       2.412 ns. The grid's metal over the signal nets added 36 ps of that
+       on the extraction without wire resistance.
+     - serious
+     - None yet. In copies of the rc netlist, ideal VDDL and VSSL metal gave
+       2.472 ns and ideal signal metal 2.474 ns, so no one part of the
+       wiring holds it. A faster latch finish, DR-28's cure, may help; it
+       was not tried.
+     - Not covered by a row: the block is signed off on the extraction
+       without wire resistance, and the rc stand-in does not run this bench
+       (``doc/mux_level_shifter.rst``, Wire resistance and Open).
