@@ -35,6 +35,12 @@ def reads(settle, delay):
     return delay - EARLY_NS <= settle <= delay + LATE_NS
 
 
+def with_params(bench, **values):
+    """The deck with parameters set after its own lines, as signoff sets a row's parameters."""
+    lines = "".join(f"\n.param {name}={value}" for name, value in values.items())
+    return bench.replace("\n.end\n", f"{lines}\n.end\n")
+
+
 def built_bench(deck):
     subprocess.run(["make", "-s", deck], cwd=ROOT, check=True)
     return (ROOT / deck).read_text()

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from conftest import built_bench, simulate_logged, statements
+from conftest import built_bench, simulate_logged, statements, with_params
 
 DECK = "build/benches/cmti.spice"
 MIRROR = "build/xschem/pmos_mirror_group.spice"
@@ -213,19 +213,13 @@ def test_junction_copies_match_the_mirror_diode():
 HISTORY = {1: "high_rise_rest", 9: "low_fall_after", 12: "rise_after_slew"}
 
 
-def with_only(bench, value, ceiling=None):
-    """The deck with only (and the step ceiling) set after its own lines, as signoff sets a row's parameters."""
-    extra = f"\n.param ceiling={ceiling}" if ceiling else ""
-    return bench.replace("\n.end\n", f"\n.param only={value}{extra}\n.end\n")
-
-
 @pytest.mark.parametrize("only, printed", [
     (1, {"margin_high_rise_rest_v"}),
     (9, {"margin_low_fall_after_v"}),
     (12, {"delay_rise_after_slew_ns"}),
 ])
 def test_one_history_prints_its_own_figure_alone(tmp_path, only, printed):
-    bench = with_only(built_bench(DECK), only)
+    bench = with_params(built_bench(DECK), only=only)
     status, figures, log = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
     assert status == 0
     named = {name: value for name, value in figures.items() if name.startswith("margin_") or name in FIGURES}
@@ -242,7 +236,7 @@ def test_one_history_prints_its_own_figure_alone(tmp_path, only, printed):
 
 @pytest.mark.parametrize("only", [14, -1, 1.5])
 def test_only_naming_no_history_fails(tmp_path, only):
-    bench = with_only(built_bench(DECK), only)
+    bench = with_params(built_bench(DECK), only=only)
     status, figures, log = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
     assert status != 0
     assert not [name for name in figures if name.startswith("margin_") or name in FIGURES]
@@ -250,14 +244,14 @@ def test_only_naming_no_history_fails(tmp_path, only):
 
 
 def test_one_history_that_fails_fails(tmp_path):
-    bench = with_only(built_bench(DECK), 4)
+    bench = with_params(built_bench(DECK), only=4)
     result = simulate_logged(bench, ["stuck_cmti_shifter.spice", JUNCTION], tmp_path)
     assert_failed(result)
     assert "did not follow the VIN pulse" in result[2]
 
 
 def test_short_form_gives_the_same_margin(tmp_path):
-    bench = with_only(built_bench(DECK), 1, ceiling="100p")
+    bench = with_params(built_bench(DECK), only=1, ceiling="100p")
     status, figures, _ = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
     assert status == 0
     assert figures["margin_high_rise_rest_v"] == pytest.approx(VFLOAT / 2, abs=0.01)
@@ -265,7 +259,7 @@ def test_short_form_gives_the_same_margin(tmp_path):
 
 @pytest.mark.parametrize("ceiling", ["4p", "1.1n"])
 def test_ceiling_out_of_range_fails(tmp_path, ceiling):
-    bench = with_only(built_bench(DECK), 1, ceiling=ceiling)
+    bench = with_params(built_bench(DECK), only=1, ceiling=ceiling)
     status, figures, log = simulate_logged(bench, ["ideal_cmti_shifter.spice", JUNCTION], tmp_path)
     assert status != 0
     assert "margin_high_rise_rest_v" not in figures

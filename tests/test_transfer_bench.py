@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import built_bench
+from conftest import built_bench, with_params
 from conftest import simulate as run
 
 DECK = "build/benches/transfer.spice"
@@ -89,14 +89,9 @@ def test_energy_matches_the_drawn_charge(bench, tmp_path, vssh):
 
 
 # STEP CEILING
-def with_ceiling(bench, value):
-    """The deck with the ceiling set after its own lines, as signoff sets a row's parameters."""
-    return bench.replace("\n.end\n", f"\n.param ceiling={value}\n.end\n")
-
-
 # The stand-in's output edges are VIN's 0.1 ns ramps, delayed, which 100 ps steps read to within a tenth of a step.
 def test_short_form_gives_the_same_delays(bench, tmp_path):
-    status, figures = simulate(with_ceiling(bench, "100p"), "ideal_shifter.spice", tmp_path)
+    status, figures = simulate(with_params(bench, ceiling="100p"), "ideal_shifter.spice", tmp_path)
     assert status == 0
     assert figures["delay_rise_ns"] == pytest.approx(0.7, abs=0.01)
     assert figures["delay_fall_ns"] == pytest.approx(0.4, abs=0.01)
@@ -104,6 +99,6 @@ def test_short_form_gives_the_same_delays(bench, tmp_path):
 
 @pytest.mark.parametrize("ceiling", ["4p", "1.1n", "0"])
 def test_ceiling_out_of_range_fails(bench, tmp_path, ceiling):
-    status, figures = simulate(with_ceiling(bench, ceiling), "ideal_shifter.spice", tmp_path)
+    status, figures = simulate(with_params(bench, ceiling=ceiling), "ideal_shifter.spice", tmp_path)
     assert status != 0
     assert_no_figures(figures)

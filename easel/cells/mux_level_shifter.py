@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .. import route
-from ..grid import REACH, Grid
+from ..grid import Grid
 from ..ring import STRAP, tub
 from ..route import rect
 from ..stack import label_ports, stretch
@@ -286,15 +286,14 @@ def build(layout, top):
         route.label(top, "met3", mux.pin(net), net)
 
     # SUPPLY GRID
-    grid, vddh_pin, vssh_pin = supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top)
+    supplies = supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top)
 
     # PORTS
     # VDDH's pin is the frame's bottom side, VSSH's the strip along the channel's top, VDDL's and VSSL's the
     # strips along the pulse generator's outer ring edges.
     pins = {
-        "VIN": pulse.pins["VIN"], "VDDL": ("met5", grid.bars["VDDL"][0]), "VSSL": ("met5", grid.bars["VSSL"][0]),
-        "VDDH": ("met5", vddh_pin), "VSSH": ("met5", vssh_pin), "HSG": receiver.pins["HSG"],
-        "VOUT": buffer.pins["VOUT"],
+        "VIN": pulse.pins["VIN"], **{net: ("met5", box) for net, box in supplies.items()},
+        "HSG": receiver.pins["HSG"], "VOUT": buffer.pins["VOUT"],
     }
     label_ports(top, pins, PORTS)
 
@@ -304,7 +303,7 @@ def build(layout, top):
 
 
 def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
-    """met5 strips over the rings' straps, each joined to its strap by via stacks, and the port pins' strips.
+    """met5 strips over the rings' straps, each joined to its strap by via stacks.
 
     VDDH is a frame over the tub ring, and strips over the PMOS rings' outer edges and sides that join it.
     VSSH is a strip along the channel's top, with strips up the sides and along the lower edges of the
@@ -313,7 +312,7 @@ def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
     The low side has the same over the pulse generator. Strips cover the rings and leave the cells' insides
     bare, so that signal wires gain little capacitance. Two nets' strips leave m5.2 between them at the
     middle of the gap between their rows, so neither takes the ring edges that face that gap.
-    Returns the grid and the VDDH and VSSH pins' boxes.
+    Returns each supply's pin box: {net: box}.
     """
     grid = Grid(top)
     strap = dbu(STRAP)
@@ -325,7 +324,7 @@ def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
     inner = outer.enlarged(-frame, -frame)
     side = inner.right - 2 * space
     lower_gap = snap((max(cell.box.top for cell in row1) + row2[0].box.bottom) // 2)
-    upper_gap = snap((row3_ring(row3, "VSSH").top + row3_ring(row3, "VDDH").bottom) // 2)
+    upper_gap = snap((ring_span(row3, "VSSH").top + ring_span(row3, "VDDH").bottom) // 2)
 
     def lines(ring):
         return ring.enlarged(-(strap // 2), -(strap // 2))
@@ -343,7 +342,7 @@ def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
         return grid.bar(net, x0, y0, x1, y1)
 
     # VDDH
-    grid.bar("VDDH", outer.left, outer.bottom, outer.right, outer.bottom + frame)
+    pins = {"VDDH": grid.bar("VDDH", outer.left, outer.bottom, outer.right, outer.bottom + frame)}
     grid.bar("VDDH", outer.left, outer.bottom, inner.left, outer.top)
     grid.bar("VDDH", inner.right, outer.bottom, outer.right, outer.top)
     grid.bar("VDDH", outer.left, outer.top - frame, outer.right, outer.top)
@@ -367,7 +366,7 @@ def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
     bottom = min(lines(cell.pin("ring:VSSH")).bottom for cell in row3) - half
     if bottom < channel_top - half:
         raise DrawError("a centre cell's NMOS ring reaches into the channel")
-    vssh_pin = grid.bar("VSSH", -side, bottom, side, bottom + 2 * half)
+    pins["VSSH"] = grid.bar("VSSH", -side, bottom, side, bottom + 2 * half)
     for cell in row3:
         ring = lines(cell.pin("ring:VSSH"))
         strip("VSSH", ring.left - half, bottom, ring.right + half, ring.bottom + half, clip=side)
@@ -383,10 +382,12 @@ def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
     # THE LOW SIDE: VSSL along the pulse generator's NMOS ring, VDDL along its PMOS ring
     vssl_ring, vddl_ring = lines(pulse.pin("ring:VSSL")), lines(pulse.pin("ring:VDDL"))
     pulse_gap = snap((vssl_ring.bottom + vddl_ring.top) // 2)
-    grid.bar("VSSL", vssl_ring.left - half, vssl_ring.top - half, vssl_ring.right + half, vssl_ring.top + half)
+    pins["VSSL"] = grid.bar("VSSL", vssl_ring.left - half, vssl_ring.top - half, vssl_ring.right + half,
+                            vssl_ring.top + half)
     for x in (vssl_ring.left, vssl_ring.right):
         grid.bar("VSSL", x - half, pulse_gap + space, x + half, vssl_ring.top + half)
-    grid.bar("VDDL", vddl_ring.left - half, vddl_ring.bottom - half, vddl_ring.right + half, vddl_ring.bottom + half)
+    pins["VDDL"] = grid.bar("VDDL", vddl_ring.left - half, vddl_ring.bottom - half, vddl_ring.right + half,
+                            vddl_ring.bottom + half)
     for x in (vddl_ring.left, vddl_ring.right):
         grid.bar("VDDL", x - half, vddl_ring.bottom - half, x + half, pulse_gap - space)
     grid.close()
@@ -400,7 +401,7 @@ def supply_grid(top, tub_ring, row1, row2, row3, pulse, row2_top, channel_top):
         grid.join("VDDH", cell.pin("ring:VDDH"), strap)
     grid.join("VSSL", pulse.pin("ring:VSSL"), strap)
     grid.join("VDDL", pulse.pin("ring:VDDL"), strap)
-    return grid, db.Box(outer.left, outer.bottom, outer.right, outer.bottom + frame), vssh_pin
+    return pins
 
 
 def channel_boxes(top, bottom, upper):
@@ -410,7 +411,7 @@ def channel_boxes(top, bottom, upper):
             if box.bottom >= bottom and box.top <= upper]
 
 
-def row3_ring(row, net):
+def ring_span(row, net):
     """The box that spans the rings of net over a row of cells."""
     boxes = db.Box()
     for cell in row:
