@@ -7,7 +7,7 @@ Magic, LVS with netgen and extraction in ``signoff run
 signoff/level_shifter.toml``. W is the total width of a device in um and L
 its length. The area is that of the layout's bounding box and the wiring is
 the extracted capacitance of its wires, both from ``signoff run
-signoff/level_shifter.toml`` of 2026-12-22. The sizes of the two mirror groups
+signoff/level_shifter.toml`` of 2026-12-23, on the sizes below. The sizes of the two mirror groups
 and the latch pair were set for the MUX shifter (``doc/mux_level_shifter.rst``).
 
 .. list-table::
@@ -30,30 +30,30 @@ and the latch pair were set for the MUX shifter (``doc/mux_level_shifter.rst``).
      - 41.3
      - 10.2
    * - pmos_mirror_group
-     - pfet_g5v0d10v5 diode (W 4, L 0.5, 4 fingers), OUT1 and OUT2 (each W 4, 4 fingers) and OUT3 (W 8, 8 fingers), all L 0.5, n+ ring. OUT2's device takes its source from S2 (body on VDDH) and stands in an island of its own, so the pattern is DAABBEEEEEEEEBBAAD|DCCCCD
+     - pfet_g5v0d10v5 diode (W 4, L 0.5, 4 fingers), OUT1 (W 8, 8 fingers), OUT2 (W 4, 4 fingers) and OUT3 (W 8, 8 fingers), all L 0.5, n+ ring. OUT2's device takes its source from S2 (body on VDDH) and stands in an island of its own, so the pattern is DAABBBBEEEEEEEEBBBBAAD|DCCCCD
      - IN OUT1 OUT2 OUT3 S2 VDDH
-     - 183.8
-     - 45.7
+     - 209.2
+     - 52.7
    * - nmos_mirror_group
      - nfet_g5v0d10v5 diode (W 1.68, 4 fingers), OUT1 and OUT2 (each W 6.72, 16 fingers), OUT3 (W 1.68, L 1, 4 fingers) and the clamp MG from IN to VSSH with its gate on CLAMP (W 0.84, 2 fingers), all others L 0.5, in the isolated p-well of a tub with its p+ ring. OUT2's device takes its source from S2 (body on VSSH) and stands in an island of its own, as does MG, so the pattern is DAA(B x 8)EEEE(B x 8)AAD|D(C x 16)D|DFFD
      - IN OUT1 OUT2 OUT3 CLAMP S2 VSSH VDDH
      - 638.8
      - 184.6
    * - latch_pair
-     - cross-coupled inverters (each device W 1.68, 4 fingers, PMOS L 0.5 and NMOS L 2), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
+     - cross-coupled inverters (PMOS W 2.52, L 0.5 and NMOS W 1.68, L 2, each 4 fingers), common-centroid rows DAABBBBAAD, NMOS in the isolated p-well, PMOS in the tub's n-well
      - VX VY VDDH VSSH
-     - 506.1
-     - 111.7
+     - 512.8
+     - 112.9
    * - mux_pair
      - two transmission-gate 2:1 MUXes and the switches PM5, PM10, NM5 and NM10, in a tub
      - VX VY SEL SELB VA VB P5 N5 P10 N10 VDDH VSSH
      - 555.8
      - 152.3
    * - output_buffer
-     - two inverters from VY to VOUT and a dummy inverter on VX, in a tub
+     - two inverters from VY to VOUT and a dummy inverter on VX, in a tub. The first inverter and the dummy are NMOS W 2 (4 fingers) and PMOS W 2 (2 fingers), the second NMOS W 2 and PMOS W 4 (4 fingers each), all L 0.5
      - VX VY VOUT VDDH VSSH
-     - 326.6
-     - 75.3
+     - 392.8
+     - 90.8
    * - hsg_receiver
      - the HSG receiver with hysteresis and its select buffers, in a tub (doc/hsg_receiver.rst)
      - HSG SEL SELB VDDH VSSH
@@ -67,8 +67,8 @@ and the latch pair were set for the MUX shifter (``doc/mux_level_shifter.rst``).
    * - pulse_generator
      - thin-oxide input inverter, three-stage delay chain, two NAND edge gates and two gate drivers, p+ ring at VSSL and n+ ring at VDDL (doc/pulse_generator.rst)
      - VIN GS GR VDDL VSSL
-     - 712.8
-     - 138.9
+     - 1275.3
+     - 250.3
 
 Every floating-domain cell sits in its own deep n-well tub, closed by an
 n-well ring with n+ taps at VDDH. Its NMOS devices stand in the isolated p-well

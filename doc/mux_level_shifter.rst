@@ -101,7 +101,7 @@ Signal path
      - hsg_receiver
      - HSG to SEL and SELB
 
-A set pulse of current I in MS gives I into VY through PM3 and 2I into the
+A set pulse of current I in MS gives 2I into VY through PM3 and 2I into the
 NMOS diode NS through ME, and NM3 copies 8I out of VX. The reset side is the
 mirror image. Each NMOS group also has an output MF at half its diode's
 current (W 1.68, L 1), whose drain is the other group's diode: the set
@@ -171,10 +171,10 @@ that the generator gives there.
      - 1
    * - pmos_mirror_group
      - MB (PM3, PM8)
-     - 4
+     - 8
      - 0.5
-     - 4
-     - 1
+     - 8
+     - 2
    * - pmos_mirror_group
      - MC (PM4, PM9)
      - 4

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import built_bench, reads, simulate_logged
+from conftest import built_bench, reads, simulate_logged, with_params
 
 DECK = "build/benches/double_pulse.spice"
 LIMIT_NS = 2.5
@@ -69,3 +69,38 @@ def test_the_slower_hsg_level_sets_the_settle_time(bench, tmp_path, shifter, slo
         assert reads(settle, 1.3 if hsg == slow_hsg else 0.8), (high, hsg, width, gap)
     for name in FIGURES:
         assert reads(figures[name], 1.3)
+
+
+# ONE CASE
+# Cases run in loop order: high runts first, then HSG high, then runt width, then gap.
+@pytest.mark.parametrize("only, key, delay", [
+    (1, (1, 1, 0.15, 0.6), 1.3),
+    (14, (1, 0, 0.2, 1.0), 0.8),
+    (21, (0, 1, 0.15, 1.5), 1.3),
+    (36, (0, 0, 0.25, 1.5), 0.8),
+])
+def test_one_case_runs_alone(bench, tmp_path, only, key, delay):
+    status, figures, settles = simulate(with_params(bench, only=only), "slow_hsg_high_pulse_shifter.spice", tmp_path)
+    assert status == 0
+    assert list(settles) == [key]
+    polarity = "settle_high_runt_ns" if key[0] else "settle_low_runt_ns"
+    assert set(name for name in figures if name in FIGURES) == {"settle_ns", polarity}
+    assert reads(figures["settle_ns"], delay)
+    assert figures[polarity] == figures["settle_ns"]
+
+
+def test_one_dropped_edge_reads_past_the_limit(bench, tmp_path):
+    # case 3: a 0.15 ns runt and a 1.5 ns gap put the last edge at 6.65 ns, after the stand-in has frozen
+    status, figures, settles = simulate(with_params(bench, only=3), "frozen_after_runt_shifter.spice", tmp_path)
+    assert status == 0
+    assert list(settles) == [(1, 1, 0.15, 1.5)]
+    assert figures["settle_ns"] == pytest.approx(30 - 6.65, abs=0.001)
+    assert figures["settle_ns"] > LIMIT_NS
+
+
+@pytest.mark.parametrize("only", [37, -1, 1.5])
+def test_only_naming_no_case_fails(bench, tmp_path, only):
+    status, figures, settles = simulate(with_params(bench, only=only), "slow_hsg_high_pulse_shifter.spice", tmp_path)
+    assert status != 0
+    assert not settles
+    assert not set(figures) & set(FIGURES)

@@ -71,8 +71,8 @@ C {lab_pin.sym} 300 0 0 1 {name=l1 sig_type=std_logic lab=XB}
 C {lab_wire.sym} 700 0 0 0 {name=l2 sig_type=std_logic lab=YB}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 100 0 0 {name=MN1
 L=0.5
-W=1
-nf=2
+W=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,8 +127,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=MND
 L=0.5
-W=1
-nf=2
+W=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -48,90 +48,119 @@ C {code_shown.sym} 60 340 0 0 {name=shifter only_toplevel=false value=".param vd
 x1 VIN VDDL VSSL VDDH VSSH HSG VOUT mux_level_shifter
 * Start in the state before the runt; the latch has no power-up state of its own.
 .ic v(x1.vx)=\{vssh+vfloat*high\} v(x1.vy)=\{vssh+vfloat*(1-high)\}
-.options method=gear"}
+.options method=gear
+
+* ONE CASE
+* only = k runs the k-th case of the control section's loops alone (1 to 36, in loop order), so that the
+* cases of a slow extraction can run apart (the rc stand-in). 0 runs them all.
+.param only=0
+.csparam only=\{only\}"}
 C {code_shown.sym} 60 560 0 0 {name=measure only_toplevel=false value=".control
 * The runts pass a first pulse too short to flip the latch and then a full second pulse at the slow corners, so
 * the final edge meets a redundant pulse's decaying diodes (doc/mux_level_shifter.rst).
 let settle_ns = -1
 let settle_high_runt_ns = -1
 let settle_low_runt_ns = -1
+if (only lt 0) + (only gt 36) + (only ne floor(only))
+  echo double pulse bench: only = $&only names no case
+  quit 1
+end
+let case = 0
 foreach high 1 0
   foreach hsg 1 0
     foreach width 0.15 0.2 0.25
       foreach gap 0.6 1 1.5
-        alterparam high = $high
-        alterparam hsg = $hsg
-        alterparam width = $width
-        alterparam gap = $gap
-        reset
-        tran 5p 30n 0 50p
-        let output = v(vout) - v(vssh)
-        let span = v(vddh)[0] - v(vssh)[0]
-        let input_half = (v(vddl)[0] - v(vssl)[0])/2
+        let case = case + 1
+        if (only eq 0) + (only eq case)
+          alterparam high = $high
+          alterparam hsg = $hsg
+          alterparam width = $width
+          alterparam gap = $gap
+          reset
+          tran 5p 30n 0 50p
+          let output = v(vout) - v(vssh)
+          let span = v(vddh)[0] - v(vssh)[0]
+          let input_half = (v(vddl)[0] - v(vssl)[0])/2
 
-        * LAST EDGE OF VIN
-        let edge = -1
-        meas tran edge when v(vin)=$&input_half cross=3
-        if edge lt 0
-          echo double pulse bench: VIN has no third edge, runt $width gap $gap
-          quit 1
-        end
-
-        * VOUT'S STATE BANDS: within 10 % of the rail before the runt and after the last edge
-        let start = 0.1*span
-        let level = 0.9*span
-        if $high eq 0
-          let start = 0.9*span
-          let level = 0.1*span
-        end
-        * A find that cannot run keeps its start value and fails the run.
-        let before = -1e9
-        let final = -1e9
-        meas tran before find output at=4.9n
-        meas tran final find output at=29.9n
-        if (before lt -1e8) or (final lt -1e8)
-          echo double pulse bench: VOUT could not be read, runt $width gap $gap
-          quit 1
-        end
-        let stale = (before gt start)
-        if $high eq 0
-          let stale = (before lt start)
-        end
-        if stale
-          echo double pulse bench: VOUT was not in its state before the runt, runt $width gap $gap
-          quit 1
-        end
-
-        * SETTLE TIME after the last edge, past the limit when VOUT ends outside the band
-        let away = (final lt level)
-        if $high eq 0
-          let away = (final gt level)
-        end
-        let left = -1
-        meas tran left when output=$&level cross=LAST from=4n
-        let settle = 0
-        if left gt edge
-          let settle = 1e9*(left - edge)
-        end
-        if away
-          let settle = 1e9*(30n - edge)
-        end
-        echo runt high $high hsg $hsg width $width gap $gap settle $&settle
-        if settle gt settle_ns
-          let settle_ns = settle
-        end
-        if $high eq 1
-          if settle gt settle_high_runt_ns
-            let settle_high_runt_ns = settle
+          * LAST EDGE OF VIN
+          let edge = -1
+          meas tran edge when v(vin)=$&input_half cross=3
+          if edge lt 0
+            echo double pulse bench: VIN has no third edge, runt $width gap $gap
+            quit 1
           end
-        else
-          if settle gt settle_low_runt_ns
-            let settle_low_runt_ns = settle
+
+          * VOUT'S STATE BANDS: within 10 % of the rail before the runt and after the last edge
+          let start = 0.1*span
+          let level = 0.9*span
+          if $high eq 0
+            let start = 0.9*span
+            let level = 0.1*span
+          end
+          * A find that cannot run keeps its start value and fails the run.
+          let before = -1e9
+          let final = -1e9
+          meas tran before find output at=4.9n
+          meas tran final find output at=29.9n
+          if (before lt -1e8) or (final lt -1e8)
+            echo double pulse bench: VOUT could not be read, runt $width gap $gap
+            quit 1
+          end
+          let stale = (before gt start)
+          if $high eq 0
+            let stale = (before lt start)
+          end
+          if stale
+            echo double pulse bench: VOUT was not in its state before the runt, runt $width gap $gap
+            quit 1
+          end
+
+          * SETTLE TIME after the last edge, past the limit when VOUT ends outside the band
+          let away = (final lt level)
+          if $high eq 0
+            let away = (final gt level)
+          end
+          let left = -1
+          meas tran left when output=$&level cross=LAST from=4n
+          let settle = 0
+          if left gt edge
+            let settle = 1e9*(left - edge)
+          end
+          if away
+            let settle = 1e9*(30n - edge)
+          end
+          echo runt high $high hsg $hsg width $width gap $gap settle $&settle
+          if settle gt settle_ns
+            let settle_ns = settle
+          end
+          if $high eq 1
+            if settle gt settle_high_runt_ns
+              let settle_high_runt_ns = settle
+            end
+          else
+            if settle gt settle_low_runt_ns
+              let settle_low_runt_ns = settle
+            end
           end
         end
       end
     end
   end
+end
+
+* ONE CASE'S FIGURES: the settle time and its polarity's
+if only gt 0
+  if settle_ns lt 0
+    echo double pulse bench: case $&only was not run
+    quit 1
+  end
+  echo settle_ns = $&settle_ns
+  if settle_high_runt_ns ge 0
+    echo settle_high_runt_ns = $&settle_high_runt_ns
+  else
+    echo settle_low_runt_ns = $&settle_low_runt_ns
+  end
+  quit 0
 end
 echo settle_ns = $&settle_ns
 echo settle_high_runt_ns = $&settle_high_runt_ns

@@ -9,7 +9,7 @@ from ..tech import dbu
 # drain: W, L, fingers
 DEVICES = {
     "IN": (4, 0.5, 4),     # MA, the diode
-    "OUT1": (4, 0.5, 4),   # MB
+    "OUT1": (8, 0.5, 8),   # MB, twice the diode
     "OUT2": (4, 0.5, 4),   # MC, sourced from S2
     "OUT3": (8, 0.5, 8),   # ME
 }
