@@ -388,6 +388,12 @@ imbalance at 200 V/ns and 10 mismatch samples at tt, all with VSSH at 0. It
 did not run VSSH at 5, the cmti deck at 200 V/ns, power-up from mid-rail or
 the rc extraction. Its findings are DR-27 and DR-28.
 
+The repair of DR-30 changes two sizes (PM3 and PM8 at twice the diode, and
+the output buffer's first NMOS) and adds no device, clamp or pulse width, so
+no fresh reading was made of it. Its cost is on the reset side, which now
+binds the runt-then-edge row: with the PMOS copy doubled, a redundant set
+leaves twice the decaying current on VY when a reset follows it.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 16 34 8 24 18
@@ -565,10 +571,17 @@ the rc extraction. Its findings are DR-27 and DR-28.
        2.412 ns. The grid's metal over the signal nets added 36 ps of that
        on the extraction without wire resistance.
      - serious
-     - None yet. In copies of the rc netlist, ideal VDDL and VSSL metal gave
-       2.472 ns and ideal signal metal 2.474 ns, so no one part of the
-       wiring holds it. A faster latch finish, DR-28's cure, may help; it
-       was not tried.
-     - Not covered by a row: the block is signed off on the extraction
-       without wire resistance, and the rc stand-in does not run this bench
-       (``doc/mux_level_shifter.rst``, Wire resistance and Open).
+     - In copies of the rc netlist, ideal VDDL and VSSL metal gave 2.472 ns
+       and ideal signal metal 2.474 ns, so no one part of the wiring held it.
+       The time went into the latch's finish: VOUT follows VY, which a set
+       lifts through the 1:1 PMOS copy PM3 while NM3 pulls VX down with 8I,
+       so VY crossed half swing 0.65 ns after VX. PM3 and PM8 are now twice
+       the diode (W 8, 8 fingers), and the output buffer's first NMOS and its
+       dummy are W 2 (were 1), so YB falls earlier on the rising VY. With
+       wire resistance the same case now settles in 1.991 ns, and the
+       slowest of the 36 cases at ss_hot, VSSH 0, is a 0.2 ns low runt with a
+       1.5 ns gap and HSG at VDDH, 2.159 ns, a reset after a redundant set.
+     - ``rc_double_pulse_settle`` in ``signoff/level_shifter_rc.toml`` (that
+       case, on rc at ss_hot, in CI), ``double_pulse_settle`` on the
+       extraction without wire resistance at every corner, and the rc study
+       in ``doc/mux_level_shifter.rst`` (Wire resistance).

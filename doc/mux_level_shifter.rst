@@ -123,7 +123,7 @@ same cells by leaving out xmux, xreceiver and the extra devices.
 Sizing
 ------
 
-Two conditions set the sizes.
+Three conditions set the sizes.
 
 - With VSSH at 0 the pulldown drain sits at VDDH less the PMOS diode's Vsg.
   The diode is W 4, L 0.5 (it was W 4, L 1, which needs 3.7 V at tt). At
@@ -140,6 +140,20 @@ Two conditions set the sizes.
   VSSH, and the latch PMOS finishes the flip, so they are W 2.52 (they were
   1.68, and the unboosted set then took 2.537 ns to the 90 % band at ss_hot,
   VSSH 0).
+- VOUT follows VY, which a reset pulls down through the 8I copy NM8 but a set
+  lifts through the PMOS copy PM3 and the latch PMOS. With PM3 at the
+  diode's size, VY crossed half swing 0.65 ns after VX on an unboosted set
+  from rest at ss_hot (VSSH 0, HSG at VDDH), and with wire resistance the
+  runt-then-edge row was missed (DR-30). PM3 and PM8 are therefore twice the
+  diode (W 8), and the buffer's first NMOS is as wide as its PMOS (W 2), so
+  that YB falls early on the rising VY. In copies of the extracted netlist of
+  commit 031881e with only the device widths changed, that set reached the
+  90 % band in 2.073 ns with PM3 doubled, 1.850 ns with the buffer NMOS
+  doubled as well and 2.417 ns as drawn, while the unboosted reset moved from
+  1.867 to 1.895 ns. A wider latch PMOS (W 5.04) gave the set 2.343 ns but
+  the reset 2.184 ns. On the drawn layout the set takes 1.914 ns and the
+  reset 1.949 ns (ngspice on the extraction without wire resistance of
+  commit 328e222, ss_hot, 2026-12-23).
 
 The schematic's pulses are short. The pulse generator's width comes mostly
 from wiring (``doc/pulse_generator.rst``), so on the schematic the first
@@ -148,8 +162,11 @@ on the schematic's pulses, which costs gain and energy. The extracted block
 will have pulses about 2.8 times longer, and that margin can then be traded
 back for energy on the extracted netlist.
 
-The PMOS output MB was tried at W 8 and the NMOS mirror at L 1. W 8 added
-diode-node capacitance and flipped no faster. L 1 halved the energy at most
+The PMOS output MB was tried at W 8 on the schematic first, where it added
+diode-node capacitance and flipped no faster with the flip bench's ideal
+pulses. On the extracted block the latch's finish after the flip is what
+takes the time, and there W 8 is the faster size (above). The NMOS mirror was
+tried at L 1. L 1 halved the energy at most
 corners, but ss_hot_hv then needed a 0.34 ns ideal pulse against the 0.326 ns
 that the generator gives there.
 
@@ -513,12 +530,13 @@ equation. ``tests/test_stress.py`` covers the post script.
 Results on the extracted block
 ------------------------------
 
-Every figure of this section comes from the ``signoff run
-signoff/level_shifter.toml`` of one CI run (``.ci/run`` on a fresh clone of
-main at commit ee84074, 2026-12-22, the layout with the supply grid), on
-Magic's extraction of the block with wire capacitance and no wire resistance
-(``parasitics = "c"``, see Wire resistance below), except where a paragraph
-names another run. Every binding row is met at every corner.
+Every figure of this section comes from ``signoff run
+signoff/level_shifter.toml`` on 2026-12-23, on the layout and benches of
+commit 328e222 (PM3 and PM8 at twice the diode and the wider buffer NMOS, see
+Sizing), on Magic's extraction of the block with wire capacitance and no wire
+resistance (``parasitics = "c"``, see Wire resistance below), except where a
+paragraph names another run. Its verdict was SIGNOFF PASS, and every binding
+row is met at every corner.
 
 .. list-table:: Transfer (ns, and pJ for the energy stretch row)
    :header-rows: 1
@@ -532,64 +550,63 @@ names another run. Every binding row is met at every corner.
      - energy, VSSH 0
      - energy, VSSH 5
    * - tt
-     - 1.438
-     - 0.921
      - 1.102
-     - 0.834
-     - 18.5
-     - 22.0
+     - 0.687
+     - 1.151
+     - 0.842
+     - 21.4
+     - 24.9
    * - ss_hot
-     - 2.132
-     - 1.383
-     - 1.676
-     - 1.258
-     - 12.9
-     - 17.0
+     - 1.655
+     - 1.050
+     - 1.740
+     - 1.269
+     - 14.2
+     - 18.6
    * - ff_cold
-     - 1.116
-     - 0.692
-     - 0.832
-     - 0.618
-     - 32.0
-     - 33.6
+     - 0.856
+     - 0.503
+     - 0.874
+     - 0.627
+     - 36.4
+     - 38.6
    * - sf_hot
-     - 1.687
-     - 1.135
-     - 1.330
-     - 1.023
-     - 15.7
-     - 19.8
+     - 1.256
+     - 0.838
+     - 1.383
+     - 1.044
+     - 17.4
+     - 21.9
    * - fs_cold
-     - 1.336
-     - 0.786
-     - 0.982
-     - 0.710
-     - 25.6
-     - 27.1
-   * - ss_hot_hv
-     - 2.090
-     - 1.242
-     - 1.680
-     - 1.143
-     - 23.0
-     - 27.9
-   * - ss_cold_hv
-     - 1.675
-     - 1.046
-     - 1.457
+     - 1.056
+     - 0.588
      - 1.039
-     - 23.2
-     - 27.8
+     - 0.713
+     - 30.0
+     - 31.4
+   * - ss_hot_hv
+     - 1.670
+     - 0.947
+     - 1.755
+     - 1.150
+     - 25.9
+     - 31.0
+   * - ss_cold_hv
+     - 1.388
+     - 0.826
+     - 1.507
+     - 1.041
+     - 26.9
+     - 30.7
 
-The worst delay is the rising edge inside the select's release window at
-ss_hot with VSSH at 0, 2.132 ns against the 2.5 ns row (2.104 ns before the
-supply grid, whose metal loads the signal nets, 2.207 ns with the latch PMOS
-at W 1.68 and no clamps, 2.337 ns before the NMOS interlock and the new pulse
-generator). With wire resistance it is 2.216 ns (Wire resistance, below). The
-extracted pulses are 0.41 to 1.02 ns long (``doc/pulse_generator.rst``), about
-2.8 times the schematic's, so the energy is 12.9 to 33.6 pJ and the stretch
-row stays missed by 2.6 to 6.7 times. The clamps and the wider latch PMOS
-together raised it by 0.7 to 5.6 pJ at each point. We did not run them apart.
+The worst delay is now the falling edge at ss_hot_hv with VSSH at 0,
+1.755 ns against the 2.5 ns row. The rising edge inside the select's release
+window, which bound before at 2.132 ns (ss_hot, VSSH 0, with PM3 at the
+diode's size and the narrower buffer NMOS), is 1.655 ns there. The extracted
+pulses are 0.41 to 1.02 ns long (``doc/pulse_generator.rst``), about 2.8
+times the schematic's, so the energy is 14.2 to 38.6 pJ and the stretch row
+stays missed by 2.8 to 7.7 times. The doubled PMOS copies raised it by 1.3 to
+5.0 pJ at each point against 12.9 to 33.6 pJ before, with the wider buffer NMOS.
 
 .. list-table:: CMTI at 50 V/ns, plateau 1.5 V (margins in V, delays in ns)
    :header-rows: 1
@@ -611,8 +628,8 @@ together raised it by 0.7 to 5.6 pJ at each point. We did not run them apart.
      - 2.499
      - 2.498
      - 2.499
-     - 1.614
-     - 1.215
+     - 1.273
+     - 1.286
    * - ss_hot
      - 2.248
      - 2.248
@@ -620,26 +637,26 @@ together raised it by 0.7 to 5.6 pJ at each point. We did not run them apart.
      - 2.248
      - 2.248
      - 2.248
-     - 2.362
-     - 1.806
+     - 1.876
+     - 1.897
    * - ff_cold
      - 2.749
      - 2.749
-     - 2.747
+     - 2.746
      - 2.749
-     - 2.747
+     - 2.746
      - 2.749
-     - 1.233
-     - 0.915
+     - 0.971
+     - 0.968
    * - sf_hot
      - 2.248
      - 2.248
+     - 2.247
      - 2.248
-     - 2.249
+     - 2.247
      - 2.248
-     - 2.248
-     - 1.813
-     - 1.398
+     - 1.369
+     - 1.458
    * - fs_cold
      - 2.749
      - 2.749
@@ -647,8 +664,8 @@ together raised it by 0.7 to 5.6 pJ at each point. We did not run them apart.
      - 2.749
      - 2.748
      - 2.749
-     - 1.508
-     - 1.099
+     - 1.211
+     - 1.186
    * - ss_hot_hv
      - 2.748
      - 2.748
@@ -656,8 +673,8 @@ together raised it by 0.7 to 5.6 pJ at each point. We did not run them apart.
      - 2.749
      - 2.747
      - 2.748
-     - 2.300
-     - 1.804
+     - 1.859
+     - 1.902
    * - ss_cold_hv
      - 2.749
      - 2.749
@@ -665,18 +682,18 @@ together raised it by 0.7 to 5.6 pJ at each point. We did not run them apart.
      - 2.749
      - 2.748
      - 2.749
-     - 1.827
-     - 1.559
+     - 1.534
+     - 1.617
 
 The margins sit within 15 mV of vfloat / 2, so VOUT barely moves through any
 slew, as on the schematic. At 200 V/ns (stretch rows) the least margin is
-2.242 V. Over the 40 mismatch samples at tt the four margins stay between
-2.4977 and 2.4989 V, with a spread of at most 0.1 mV between the least and
-the greatest sample of a row. The tightest cmti figure is the delay after a
-falling slew at ss_hot, 2.362 ns (2.331 ns before the supply grid, 2.422 ns
-before the clamps and the wider latch PMOS), and 2.434 ns with wire
-resistance. A set 5 ns after the slew must first pull
-DS back from VDDH, and it was 2.73 ns with the first cut of the new
+2.243 V. Over the 40 mismatch samples at tt the four margins stay between
+2.4974 and 2.4989 V, with a spread of at most 0.14 mV between the least and
+the greatest sample of a row. The delays after a falling slew are 1.876 ns
+(rise) and 1.902 ns (fall, ss_hot_hv) at worst. The rising one was the
+tightest cmti figure before the PMOS copies were doubled, 2.362 ns on this
+extraction and 2.434 ns with wire resistance. A set 5 ns after the slew must
+first pull DS back from VDDH, and it was 2.73 ns with the first cut of the new
 generator, whose set pulse at ss_hot was 0.84 ns. The chains were lengthened
 until it held (``doc/pulse_generator.rst``).
 
@@ -690,32 +707,32 @@ until it held (``doc/pulse_generator.rst``).
      - drain above VDDH
    * - tt
      - 0.960
-     - -0.116
-     - -0.029
+     - -0.115
+     - -0.096
    * - ss_hot
      - 1.434
      - 0.107
-     - -0.002
+     - -0.070
    * - ff_cold
-     - 0.561
+     - 0.566
      - -0.586
-     - -0.129
+     - -0.196
    * - sf_hot
-     - 1.626
+     - 1.625
      - 0.159
-     - -0.230
+     - -0.292
    * - fs_cold
      - 0.511
      - -0.601
-     - -0.061
+     - -0.131
    * - ss_hot_hv
-     - 0.469
+     - 0.468
      - -0.636
-     - -0.043
+     - -0.110
    * - ss_cold_hv
      - 0.659
      - -0.612
-     - -0.243
+     - -0.312
 
 The drain stress row is held by the set pulldown MS, whose drain sits at VDDH
 less the diode's Vsg while VSSH is parked at 5 V. The
@@ -733,17 +750,11 @@ Short pulses
 ~~~~~~~~~~~~
 
 Every pulse settles within the 2.5 ns of ``short_pulse_settle`` at every
-corner and both VSSH values. The full sweep ran the bench's deck from the
-``signoff run`` before the supply grid, with its width list replaced by 52 widths (10 ps steps
-from 0.04 to 0.30 ns, 50 ps steps from 0.35 to 1.5 ns, and 2 ns), each case
-in its own ngspice run, on 2026-12-22, on the block with the release clamps
-and the wider latch PMOS, before the supply grid, and was not run again on
-the grid. The table gives the worst settle time of each polarity, with the
-width (ns) and HSG level that set it. On the layout with the grid, the
-bench's own widths read at most 2.031 ns, at ss_hot with VSSH 0 (2.016 ns
-before the grid), in the CI run of this section.
+corner and both VSSH values. The table gives the worst settle time of each
+polarity over the bench's 12 widths, with the width (ns) and HSG level that
+set it, from the ``signoff run`` of this section.
 
-.. list-table:: Settle time after a pulse, full sweep (ns)
+.. list-table:: Settle time after a pulse, the bench's 12 widths (ns)
    :header-rows: 1
    :widths: 14 20 20 20 20
 
@@ -753,51 +764,53 @@ before the grid), in the CI run of this section.
      - high pulse, VSSH 5
      - low pulse, VSSH 5
    * - tt
-     - 1.163 (2, VDDH)
-     - 1.454 (2, VDDH)
-     - 0.938 (0.5, VDDH)
-     - 1.237 (0.45, VDDH)
+     - 1.202 (2, VDDH)
+     - 1.096 (2, VDDH)
+     - 1.022 (0.5, VDDH)
+     - 1.066 (0.5, VDDH)
    * - ss_hot
-     - 1.728 (2, VDDH)
-     - 2.038 (0.8, VSSH)
-     - 1.409 (0.85, VDDH)
-     - 1.848 (0.8, VDDH)
+     - 1.803 (2, VDDH)
+     - 1.583 (1.2, VDDH)
+     - 1.499 (0.9, VDDH)
+     - 1.594 (0.7, VDDH)
    * - ff_cold
-     - 0.860 (1.5, VDDH)
-     - 1.117 (2, VDDH)
-     - 0.685 (0.45, VDDH)
-     - 0.938 (0.29, VSSH)
+     - 0.886 (1.5, VDDH)
+     - 0.832 (2, VDDH)
+     - 0.769 (0.3, VDDH)
+     - 0.801 (0.3, VDDH)
    * - sf_hot
-     - 1.356 (2, VDDH)
-     - 1.719 (0.65, VSSH)
-     - 1.144 (0.65, VDDH)
-     - 1.550 (0.6, VSSH)
+     - 1.411 (2, VDDH)
+     - 1.326 (0.9, VDDH)
+     - 1.229 (0.7, VDDH)
+     - 1.272 (0.5, VDDH)
    * - fs_cold
-     - 1.043 (2, VDDH)
-     - 1.337 (2, VDDH)
-     - 0.804 (0.4, VDDH)
-     - 1.046 (0.35, VDDH)
+     - 1.074 (2, VDDH)
+     - 1.025 (2, VDDH)
+     - 0.850 (0.3, VDDH)
+     - 0.885 (0.3, VDDH)
    * - ss_hot_hv
-     - 1.670 (2, VDDH)
-     - 1.924 (0.75, VSSH)
-     - 1.303 (0.85, VDDH)
-     - 1.710 (0.75, VDDH)
+     - 1.743 (2, VDDH)
+     - 1.483 (2, VDDH)
+     - 1.381 (0.7, VDDH)
+     - 1.490 (0.7, VDDH)
    * - ss_cold_hv
-     - 1.504 (2, VDDH)
-     - 1.695 (2, VDDH)
-     - 1.180 (0.7, VDDH)
-     - 1.442 (0.65, VDDH)
+     - 1.542 (2, VDDH)
+     - 1.391 (2, VDDH)
+     - 1.232 (0.7, VDDH)
+     - 1.300 (0.7, VDDH)
 
-The low pulse from S1 binds everywhere. The reset flips the latch, and the
-set that follows must flip it back while the reset's PMOS copies still
-decay. The worst is 2.038 ns at ss_hot with VSSH 0, for a 0.8 ns low pulse
-with HSG at VSSH (2.407 ns for a 1.2 ns pulse before the clamps). Pulses of
-0.30 ns and less settle within 1.70 ns at every corner, and no width leaves
-VOUT in the wrong state. VOUT never leaves its band for high pulses up to
+With VSSH at 0 the high pulse of 2 ns binds, 1.803 ns at ss_hot: the reset
+that ends it meets the set's doubled PMOS copies still decaying. Before the
+copies were doubled, the low pulse from S1 bound everywhere, 2.031 ns at
+ss_hot with VSSH 0 over the same 12 widths (CI run at commit ee84074). A full
+sweep of 52 widths (10 ps steps from 0.04 to 0.30 ns, 50 ps steps from 0.35
+to 1.5 ns, and 2 ns) ran on the block before the supply grid (2026-12-22) and
+gave at most 2.038 ns, for a 0.8 ns low pulse at ss_hot. In that sweep pulses
+of 0.30 ns and less settled within 1.70 ns at every corner, no width left VOUT
+in the wrong state, and VOUT never left its band for high pulses up to
 0.20 ns at ff_cold, 0.28 ns at tt and 0.40 ns at ss_hot, and for low pulses
-up to 0.11, 0.15 and 0.23 ns, at both VSSH values and both HSG levels. The
-``signoff run`` itself, with the 12 widths of the bench, gave 2.016 ns at
-ss_hot with VSSH 0.
+up to 0.11, 0.15 and 0.23 ns. The full sweep was not run again on the grid
+or on the present sizes.
 
 The flip bench gives the same case with ideal gate pulses. With 0.84 ns
 pulses at ss_hot and HSG at VDDH, a GS that follows a GR from S1 by 0.3, 0.5,
@@ -835,54 +848,56 @@ at ss_hot, ss_hot_hv and sf_hot (``doc/design_review.rst``, DR-25).
      - high runt, VSSH 5
      - low runt, VSSH 5
    * - tt
-     - 1.439 (0.15, 1, VDDH)
-     - 1.151 (0.15, 1, VDDH)
-     - 1.137 (0.25, 0.6, VDDH)
-     - 0.952 (0.25, 1, VDDH)
+     - 1.104 (0.15, 1, VDDH)
+     - 1.212 (0.15, 1, VDDH)
+     - 0.956 (0.25, 0.6, VDDH)
+     - 0.986 (0.15, 0.6, VDDH)
    * - ss_hot
-     - 2.412 (0.15, 1.5, VDDH)
-     - 1.948 (0.15, 1, VDDH)
-     - 1.769 (0.2, 0.6, VDDH)
-     - 1.442 (0.15, 1, VDDH)
+     - 1.912 (0.15, 1.5, VDDH)
+     - 2.081 (0.15, 1, VDDH)
+     - 1.498 (0.2, 0.6, VDDH)
+     - 1.516 (0.2, 1, VDDH)
    * - ff_cold
-     - 1.100 (0.15, 1.5, VDDH)
-     - 0.855 (0.15, 1, VDDH)
-     - 0.877 (0.25, 0.6, VDDH)
-     - 0.707 (0.15, 0.6, VDDH)
+     - 0.851 (0.15, 0.6, VDDH)
+     - 0.908 (0.15, 0.6, VDDH)
+     - 0.682 (0.25, 0.6, VDDH)
+     - 0.743 (0.15, 0.6, VDDH)
    * - sf_hot
-     - 1.766 (0.15, 1, VDDH)
-     - 1.531 (0.15, 1, VDDH)
-     - 1.523 (0.25, 0.6, VSSH)
-     - 1.205 (0.15, 0.6, VDDH)
+     - 1.411 (0.15, 0.6, VDDH)
+     - 1.630 (0.15, 1, VDDH)
+     - 1.274 (0.2, 0.6, VDDH)
+     - 1.277 (0.15, 0.6, VDDH)
    * - fs_cold
-     - 1.300 (0.2, 1.5, VDDH)
-     - 1.013 (0.25, 1, VDDH)
-     - 0.976 (0.2, 0.6, VDDH)
-     - 0.816 (0.15, 0.6, VDDH)
+     - 1.011 (0.2, 1.5, VDDH)
+     - 1.060 (0.15, 1, VDDH)
+     - 0.802 (0.2, 0.6, VDDH)
+     - 0.858 (0.15, 0.6, VDDH)
    * - ss_hot_hv
-     - 2.351 (0.15, 1.5, VDDH)
-     - 1.958 (0.15, 1, VDDH)
-     - 1.627 (0.2, 0.6, VDDH)
-     - 1.325 (0.2, 1, VDDH)
+     - 1.903 (0.15, 1.5, VDDH)
+     - 2.122 (0.15, 1, VDDH)
+     - 1.387 (0.2, 0.6, VDDH)
+     - 1.394 (0.2, 1, VDDH)
    * - ss_cold_hv
-     - 1.851 (0.15, 1.5, VDDH)
-     - 1.637 (0.2, 1, VDDH)
-     - 1.397 (0.25, 0.6, VSSH)
-     - 1.197 (0.2, 1, VDDH)
+     - 1.548 (0.15, 1.5, VDDH)
+     - 1.697 (0.2, 1, VDDH)
+     - 1.213 (0.25, 0.6, VDDH)
+     - 1.239 (0.2, 1, VDDH)
 
-The figures are from the ``signoff run`` of this section, on the layout with
-the supply grid (2.376 ns at worst before it). The binding case is a 0.15 ns
-runt, which the generator swallows whole at ss_hot, so the last edge is a
-lone unboosted set from rest with HSG at VDDH (DR-28). The redundant-reset
-case of DR-25 (0.2 ns runt, 1 ns gap) now settles in 2.346 ns at ss_hot,
-VSSH 0. With wire resistance the worst case at ss_hot, VSSH 0, reaches
-2.519 ns, past the row's 2.5 ns (Wire resistance, below). We compared the bench once with a second
+The figures are from the ``signoff run`` of this section. The binding case is
+now a low runt with HSG at VDDH: the runt's reset is too short to flip the
+latch, its set is redundant, and the final reset is unboosted and meets that
+set's decaying PMOS copies, which are twice as strong as before. The worst is
+2.122 ns at ss_hot_hv and 2.081 ns at ss_hot, both with VSSH 0. With PM3 at
+the diode's size and the narrower buffer NMOS, the high runt bound instead
+(2.412 ns at ss_hot, a 0.15 ns runt that the generator swallows, so that the
+last edge was a lone unboosted set from rest, DR-28), and with wire
+resistance it reached 2.519 ns, past the row's 2.5 ns (DR-30). We compared the bench once with a second
 simulation: a deck of our own with the same three edges on the block of
 DR-25, stepped at 5 ps at most and read from its written waveform, gave
 3.140 ns where the bench (50 ps ceiling) gave 3.132 ns.
 
 A wider sweep ran outside CI on the netlists of the ``signoff run`` before
-the supply grid, and was not run again on the grid, with our own deck (50 ps ceiling, settle read from the written waveform): runts of
+the supply grid, and was not run again on the grid or on the present sizes, with our own deck (50 ps ceiling, settle read from the written waveform): runts of
 0.05 to 0.5 ns in 0.05 ns steps, gaps of 0.3, 0.45, 0.6, 0.8, 1, 1.25, 1.5
 and 2 ns, both polarities and both HSG levels, at ss_hot, ss_hot_hv, sf_hot
 and ss_cold_hv with VSSH 0 (1,280 runs, 2026-12-22). The worst was 2.372 ns
@@ -1804,13 +1819,10 @@ Open
 - The block is signed off on the extraction without wire resistance, because
   the one with it cannot be simulated within CI's time (Wire resistance
   above). ``release1:view:rc_extraction`` in ``signoff/pending`` holds this,
-  and the rc stand-in holds delay_rise, delay_rise_after_slew and the four
-  cmti cases with wire resistance at ss_hot in CI.
-- With wire resistance the runt-then-edge settle time at ss_hot with VSSH 0
-  reaches 2.519 ns for a 0.2 ns high runt and a 1.5 ns gap, past the 2.5 ns
-  of double_pulse_settle, which the block meets on the extraction without it
-  (2.412 ns at worst). Neither the stand-in nor the rc study gates it.
-- The energy stretch row is missed at every corner (12.9 to 33.6 pJ).
+  and the rc stand-in holds delay_rise, delay_rise_after_slew, the four
+  cmti cases and the slowest runt-then-edge case with wire resistance at
+  ss_hot in CI.
+- The energy stretch row is missed at every corner (14.2 to 38.6 pJ).
 - The gate stress stretch row is missed at five corners, through the
   receiver's N1 overshoot and the 5.5 V supply itself, and the pulse
   generator's gate drivers reach 2.01 V at fs_cold against their 1.95 V

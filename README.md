@@ -23,7 +23,7 @@ The test command of the project is `make check`. CI runs `.ci/run`, which instal
 
 The sign-off tool is `signoff`. The project needs it on every machine, because `make check` runs it. `signoff help`, `signoff help drawn` and `signoff help project` describe it. It runs DRC in KLayout and Magic, LVS with Netgen, parasitic extraction, and our own benches on the extracted netlist over corners and mismatch. Reports and tool logs go to build/signoff/.
 
-The specification is signoff/level_shifter.limits.toml, and signoff/level_shifter.toml names the cells and their views. It holds the MUX shifter on Magic's extraction without wire resistance, at every corner. signoff/level_shifter_rc.toml is the rc stand-in: the same block on signoff's extraction with wire resistance, at ss_hot only, with rows of our own for delay_rise, delay_rise_after_slew and the four binding cmti cases (doc/mux_level_shifter.rst, Wire resistance). Only the last line of a run counts:
+The specification is signoff/level_shifter.limits.toml, and signoff/level_shifter.toml names the cells and their views. It holds the MUX shifter on Magic's extraction without wire resistance, at every corner. signoff/level_shifter_rc.toml is the rc stand-in: the same block on signoff's extraction with wire resistance, at ss_hot only, with rows of our own for delay_rise, delay_rise_after_slew, the four binding cmti cases and the runt-then-edge case that binds with wire resistance (doc/mux_level_shifter.rst, Wire resistance). Only the last line of a run counts:
 
 - `SIGNOFF PASS` means that every check passed. Only this is signed off.
 - `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. This is expected while the design is being built, and `make check` passes.
