@@ -4,8 +4,12 @@ Doubled mirror outputs
 We drew each of the eight mirror copies of the floating side at twice its
 width, one at a time, to see which sizing error the CMTI rows would catch. A
 doubled PMOS copy is W 8, L 0.5 with 8 fingers, and a doubled NMOS copy is
-W 13.44, L 0.5 with 32 fingers. Each variant sets one entry of ``SET_PMOS``,
-``RESET_PMOS``, ``SET_NMOS`` or ``RESET_NMOS`` in
+W 13.44, L 0.5 with 32 fingers. Every table of this page was run with PM3
+and PM8 at the diode's size (W 4) and the output buffer's first NMOS at W 1.
+The repair of DR-30 (``doc/design_review.rst``) drew PM3 and PM8 at W 8 and
+that NMOS at W 2, and the doublings have not been run again on those sizes.
+Each variant sets one entry of ``SET_PMOS``, ``RESET_PMOS``, ``SET_NMOS`` or
+``RESET_NMOS`` in
 ``easel/cells/mux_level_shifter.py`` and places a second device of the cell's
 own size in parallel in ``xschem/mux_level_shifter.sch``. Netgen merges the
 two, and ``signoff run signoff/level_shifter.toml --only lvs`` passed for all
