@@ -104,3 +104,22 @@ def test_only_naming_no_case_fails(bench, tmp_path, only):
     assert status != 0
     assert not settles
     assert not set(figures) & set(FIGURES)
+
+
+# STEP CEILING
+# The stand-in's output edges are VIN's ramps, delayed, so a 100 ps short form reads the same settle time.
+def test_short_form_gives_the_same_settle_time(bench, tmp_path):
+    status, figures, settles = simulate(
+        with_params(bench, only=21, ceiling="100p"), "slow_hsg_high_pulse_shifter.spice", tmp_path)
+    assert status == 0
+    assert list(settles) == [(0, 1, 0.15, 1.5)]
+    assert reads(figures["settle_ns"], 1.3)
+
+
+@pytest.mark.parametrize("ceiling", ["4p", "1.1n", "0"])
+def test_ceiling_out_of_range_fails(bench, tmp_path, ceiling):
+    status, figures, settles = simulate(
+        with_params(bench, only=1, ceiling=ceiling), "slow_hsg_high_pulse_shifter.spice", tmp_path)
+    assert status != 0
+    assert not settles
+    assert not set(figures) & set(FIGURES)

@@ -54,7 +54,12 @@ x1 VIN VDDL VSSL VDDH VSSH HSG VOUT mux_level_shifter
 * only = k runs the k-th case of the control section's loops alone (1 to 36, in loop order), so that the
 * cases of a slow extraction can run apart (the rc stand-in). 0 runs them all.
 .param only=0
-.csparam only=\{only\}"}
+.csparam only=\{only\}
+
+* STEP CEILING
+* The bench steps at most 50 ps. A slow extraction may run a short form with a higher ceiling (the rc stand-in).
+.param ceiling=50p
+.csparam ceiling=\{ceiling\}"}
 C {code_shown.sym} 60 560 0 0 {name=measure only_toplevel=false value=".control
 * The runts pass a first pulse too short to flip the latch and then a full second pulse at the slow corners, so
 * the final edge meets a redundant pulse's decaying diodes (doc/mux_level_shifter.rst).
@@ -63,6 +68,10 @@ let settle_high_runt_ns = -1
 let settle_low_runt_ns = -1
 if (only lt 0) + (only gt 36) + (only ne floor(only))
   echo double pulse bench: only = $&only names no case
+  quit 1
+end
+if (ceiling lt 5e-12) + (ceiling gt 1e-9)
+  echo double pulse bench: a step ceiling of $&ceiling s is outside 5 ps to 1 ns
   quit 1
 end
 let case = 0
@@ -77,7 +86,7 @@ foreach high 1 0
           alterparam width = $width
           alterparam gap = $gap
           reset
-          tran 5p 30n 0 50p
+          tran 5p 30n 0 $&ceiling
           let output = v(vout) - v(vssh)
           let span = v(vddh)[0] - v(vssh)[0]
           let input_half = (v(vddl)[0] - v(vssl)[0])/2
