@@ -34,7 +34,7 @@ def test_a_dropped_last_edge_reads_past_the_limit(bench, tmp_path):
         assert figures[name] > LIMIT_NS
 
     # The earliest last edge, a 0.15 ns runt and a 0.6 ns gap, is at 5.75 ns and VOUT never follows it.
-    assert figures["settle_ns"] == pytest.approx(30 - 5.75, abs=0.001)
+    assert figures["settle_ns"] == pytest.approx(20 - 5.75, abs=0.001)
 
 
 def test_a_swallowed_runt_leaves_the_last_edge_alone(bench, tmp_path):
@@ -94,7 +94,7 @@ def test_one_dropped_edge_reads_past_the_limit(bench, tmp_path):
     status, figures, settles = simulate(with_params(bench, only=3), "frozen_after_runt_shifter.spice", tmp_path)
     assert status == 0
     assert list(settles) == [(1, 1, 0.15, 1.5)]
-    assert figures["settle_ns"] == pytest.approx(30 - 6.65, abs=0.001)
+    assert figures["settle_ns"] == pytest.approx(20 - 6.65, abs=0.001)
     assert figures["settle_ns"] > LIMIT_NS
 
 

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import built_bench, reads, simulate_logged
+from conftest import built_bench, reads, simulate_logged, with_params
 
 DECK = "build/benches/short_pulse.spice"
 LIMIT_NS = 2.5
@@ -30,8 +30,8 @@ def test_a_dropped_reset_reads_past_the_limit(bench, tmp_path):
     assert figures["settle_high_pulse_ns"] > LIMIT_NS
     assert figures["settle_low_pulse_ns"] < LIMIT_NS
 
-    # The shortest pulse, 0.06 ns, ends at 5.06 ns and VOUT is still high at 30 ns.
-    assert figures["settle_ns"] == pytest.approx(30 - 5.06, abs=0.001)
+    # The shortest pulse, 0.06 ns, ends at 5.06 ns and VOUT is still high at 20 ns.
+    assert figures["settle_ns"] == pytest.approx(20 - 5.06, abs=0.001)
 
 
 def test_a_swallowed_pulse_settles_at_once(bench, tmp_path):
@@ -71,3 +71,21 @@ def test_the_slower_hsg_level_sets_the_settle_time(bench, tmp_path, shifter, slo
         assert reads(settle, 1.3 if hsg == slow_hsg else 0.8), (high, hsg, width)
     for name in SETTLES:
         assert reads(figures[name], 1.3)
+
+
+# STEP CEILING
+# The stand-in's output edges are VIN's ramps, delayed, so a 100 ps short form reads the same settle times.
+def test_short_form_gives_the_same_settle_times(bench, tmp_path):
+    status, figures, settles = simulate(with_params(bench, ceiling="100p"), "slow_fall_pulse_shifter.spice", tmp_path)
+    assert status == 0
+    assert len(settles) == RUNS
+    assert reads(figures["settle_high_pulse_ns"], 1.3)
+    assert reads(figures["settle_low_pulse_ns"], 0.8)
+
+
+@pytest.mark.parametrize("ceiling", ["4p", "1.1n", "0"])
+def test_ceiling_out_of_range_fails(bench, tmp_path, ceiling):
+    status, figures, settles = simulate(with_params(bench, ceiling=ceiling), "slow_fall_pulse_shifter.spice", tmp_path)
+    assert status != 0
+    assert not settles
+    assert not set(figures) & set(SETTLES)

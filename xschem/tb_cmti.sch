@@ -54,8 +54,8 @@ x1 VIN VDDL VSSL VDDH VSSH HSG VOUT mux_level_shifter
 .csparam only=\{only\}
 
 * STEP CEILING
-* 50 ps, which a slow extraction may raise in a short form (the rc stand-in).
-.param ceiling=50p
+* 100 ps keeps CI within its time. doc/ci_time.rst compares it with the 50 ps full form.
+.param ceiling=100p
 .csparam ceiling=\{ceiling\}
 
 * INTERFACE WIRES

@@ -86,7 +86,8 @@ foreach high 1 0
           alterparam width = $width
           alterparam gap = $gap
           reset
-          tran 5p 30n 0 $&ceiling
+          * The last edge comes by 6.75 ns, so 20 ns watches VOUT for 10 ns past the row's 2.5 ns.
+          tran 5p 20n 0 $&ceiling
           let output = v(vout) - v(vssh)
           let span = v(vddh)[0] - v(vssh)[0]
           let input_half = (v(vddl)[0] - v(vssl)[0])/2
@@ -110,7 +111,7 @@ foreach high 1 0
           let before = -1e9
           let final = -1e9
           meas tran before find output at=4.9n
-          meas tran final find output at=29.9n
+          meas tran final find output at=19.9n
           if (before lt -1e8) or (final lt -1e8)
             echo double pulse bench: VOUT could not be read, runt $width gap $gap
             quit 1
@@ -136,7 +137,7 @@ foreach high 1 0
             let settle = 1e9*(left - edge)
           end
           if away
-            let settle = 1e9*(30n - edge)
+            let settle = 1e9*(20n - edge)
           end
           echo runt high $high hsg $hsg width $width gap $gap settle $&settle
           if settle gt settle_ns
