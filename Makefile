@@ -84,8 +84,8 @@ test: | $(SETUP)
 check-guard-rings: $(LAYOUTS) | $(SETUP)
 	$(PYTHON) -m easel.check $(LAYOUTS)
 
-# The block on the extraction without wire resistance at every corner, and beside it the rc stand-in on one
-# thread: its six runs take about 13 minutes of it, while the main run's 150 shorter runs share the cores.
+# The block on the extraction without wire resistance at every corner, and beside it the rc stand-in: its seven
+# runs go two at a time, 16 to 20 minutes on two cores, while the main run's 150 shorter runs share them.
 # Each run's output is printed whole when it ends.
 check: all test check-guard-rings
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff signoff-rc

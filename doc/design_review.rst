@@ -581,7 +581,10 @@ leaves twice the decaying current on VY when a reset follows it.
        wire resistance the same case now settles in 1.991 ns, and the
        slowest of the 36 cases at ss_hot, VSSH 0, is a 0.2 ns low runt with a
        1.5 ns gap and HSG at VDDH, 2.159 ns, a reset after a redundant set.
+       Over every corner the rc study's slowest case is 2.188 ns
+       (ss_hot_hv, VSSH 0).
      - ``rc_double_pulse_settle`` in ``signoff/level_shifter_rc.toml`` (that
-       case, on rc at ss_hot, in CI), ``double_pulse_settle`` on the
+       case, on rc at ss_hot, in CI, in a short form with a 100 ps step
+       ceiling that reads 2.214 ns), ``double_pulse_settle`` on the
        extraction without wire resistance at every corner, and the rc study
        in ``doc/mux_level_shifter.rst`` (Wire resistance).

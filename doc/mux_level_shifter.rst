@@ -378,17 +378,20 @@ edges and its width taken at vdd / 2, from rest in the state before it: a
 high pulse from S0 or a low pulse from S1, each with HSG held at VSSH and at
 VDDH throughout, as it would be for a pulse much shorter than its own lag.
 It runs 12 widths from 0.06 to 2 ns for each of the four cases, each its own
-transient of 30 ns from an operating point set by ``.ic``. VOUT has left
+transient of 20 ns from an operating point set by ``.ic``. VOUT has left
 VIN's state once it passes 10 % of vfloat from VIN's final rail, and the
 settle time runs from VIN's last edge to VOUT's last crossing of that level.
 It is zero when VOUT never crossed, and a VOUT that ends the run outside the
-band reads the rest of the run (about 23 ns). The deck prints
+band reads the rest of the run (about 13 ns). The deck prints
 ``settle_ns`` (the worst of all 48 runs), the worst of each polarity, one
 line per run, and ``excursion_v``, the deepest excursion of VOUT toward the
 other rail. It fails the run when VIN has no second edge or VOUT is not in
 its state before the pulse. The 50 ps step ceiling moved no settle time by
 more than 17 ps against a 20 ps ceiling at ss_hot (scratch runs on
-2026-12-22).
+2026-12-22). The runs were 30 ns long until CI outgrew its time
+(``doc/ci_time.rst``). The last edge comes by 7 ns, and in the 30 ns runs of
+every corner no settle time exceeded 1.81 ns, so no case crossed the band
+after 10 ns.
 
 ``xschem/tb_cmti.sch`` (deck ``build/benches/cmti.spice``, parameters vdd,
 vfloat, slew, plateau, hsg_rise and wire) slews VSSH by 5 V at ``slew`` V/ns,
@@ -504,10 +507,12 @@ PMOS FET sections, "Operating Voltages where SPICE models are valid") gives the
 5.5 V gate and the 1.95 V thin-oxide figures, and a drain range of 11.0 V over
 which the models hold.
 
-The deck's time step is ``tran 50p 33n``, so the largest step is 50 ps. On
-the schematic at tt a 5 ps step moved no margin by more than 1 mV and the
-delays after the slew by 3 and 6 ps, and took 43.6 s against 7.1 s (scratch
-runs of the deck on 2026-12-22).
+The deck steps at most 100 ps (``ceiling``), a short form that keeps CI
+within its time. It was 50 ps until then, and ``doc/ci_time.rst`` compares
+the two on the extracted block at every corner. On the schematic at tt a
+5 ps step moved no margin by more than 1 mV and the delays after the slew by
+3 and 6 ps against 50 ps, and took 43.6 s against 7.1 s (scratch runs of the
+deck on 2026-12-22).
 
 ``wire`` puts that many fF from DS and from DR to VSSL, through elements
 placed on the block's inner nets. It is a study knob for the interface wires
@@ -536,7 +541,10 @@ commit 328e222 (PM3 and PM8 at twice the diode and the wider buffer NMOS, see
 Sizing), on Magic's extraction of the block with wire capacitance and no wire
 resistance (``parasitics = "c"``, see Wire resistance below), except where a
 paragraph names another run. Its verdict was SIGNOFF PASS, and every binding
-row is met at every corner.
+row is met at every corner. That run stepped the cmti deck at 50 ps and ran
+each short-pulse and runt-then-edge case for 30 ns. CI now runs the cmti
+deck at 100 ps and those cases for 20 ns, and ``doc/ci_time.rst`` compares
+the two at every corner.
 
 .. list-table:: Transfer (ns, and pJ for the energy stretch row)
    :header-rows: 1
@@ -832,7 +840,10 @@ from rest, moves VIN away for a runt of 0.15, 0.2 or 0.25 ns, brings it back,
 and 0.6, 1 or 1.5 ns later moves it to the other level for good, for both
 polarities with HSG held at either rail. Its row ``double_pulse_settle``
 holds the time from that last edge to VOUT within 10 % of its rail to 2.5 ns
-at every corner and both VSSH values. Before the release clamps, a 0.2 ns
+at every corner and both VSSH values. Each case is a transient of 20 ns. It
+was 30 ns until CI outgrew its time (``doc/ci_time.rst``), and in the 30 ns
+runs of every corner no settle time exceeded 2.13 ns after a last edge that
+comes by 6.75 ns. Before the release clamps, a 0.2 ns
 high runt from S0 and an edge 1.0 ns later settled 3.132 ns after that edge
 at ss_hot, VSSH 0, HSG at VDDH (``signoff sim signoff/level_shifter.toml
 double_pulse --corner ss_hot --at vssh=0``, 2026-12-22), and the row failed
@@ -915,12 +926,16 @@ resistance is the one this datasheet trusts. Both are run on the same GDS.
 
 The rc study at every corner is ``signoff sim`` on a copy of the
 configuration made by ``sed 's/^parasitics = "c"$/parasitics = "rc"/'
-signoff/level_shifter.toml``, with ``--samples 0`` and one cmti history a run
-(``--at only=1,...,13``, the deck's own 50 ps ceiling), on 2026-12-22. The
-figures before the grid are ``signoff sim`` on an early draft of the stand-in's
-configuration at ss_hot. The grid tries are ngspice runs of copies of those
-ss_hot run decks, with the cells replaced by each layout's rc extraction
-(``signoff run signoff/level_shifter_rc.toml --only pex``).
+signoff/level_shifter.toml``, with ``--samples 0``, one cmti history a run
+(``--at only=N``) and one runt-then-edge case a run (``--at only=N``), on the
+benches' own step ceilings. It ran twice: on the layout of commit 1664813 on
+2026-12-22, and on the present sizes (commit f12e110, whose layout is that of
+328e222) on 2026-12-23, six to eight runs at a time. Only the second is
+tabled at every corner, and the first is quoted where it shows what changed. The
+figures before the grid are ``signoff sim`` on an early draft of the
+stand-in's configuration at ss_hot. The grid tries are ngspice runs of copies
+of those ss_hot run decks, with the cells replaced by each layout's rc
+extraction (``signoff run signoff/level_shifter_rc.toml --only pex``).
 
 **Before the grid.** On the layout without a supply grid (commit 2172d8d) the
 tub's capacitance to the substrate, 0.66 pF from VDDH to VSSL, is recharged
@@ -979,16 +994,138 @@ brings nearest their limits. The strip along the
 NMOS mirror row's inner edge lay under the first two channel tracks and added
 4.3 fF to NS and 1.5 fF to NR. Taking VSSH off the top row's NMOS edges cut
 the delay by 15 ps more but dropped the low-fall margin 14 % below c, past the
-10 % we aimed for. The drawn layout keeps all four cmti cases within 10 % of
-c at 200 V/ns at every corner (table below), and costs 28 ps of delay_rise and
-31 ps of delay_rise_after_slew on c against the layout without a grid.
+10 % we aimed for. The drawn layout kept all four cmti cases within 8.1 % of
+c at 200 V/ns at every corner in the study of 1664813, and within 5.3 % with
+the present sizes (below), and cost 28 ps of delay_rise and 31 ps of
+delay_rise_after_slew on c against the layout without a grid.
 
-**Every corner.** The rc study of the drawn layout (commit 1664813), with c in
-brackets. The c figures are from the ``signoff run`` of the CI run named under
-Results on the extracted block, on the same layout. The drain column is the
-largest rise of a pulldown drain above VDDH over the 13 histories. A history
-of the rc study ran 112 to 171 s at ss_hot and a transfer run about 15
-minutes, six runs at a time.
+**The faster set edge.** On the layout of 1664813, with PM3 and PM8 at the
+diode's size and the output buffer's first NMOS at W 1, the slowest edge with
+wire resistance at ss_hot was an unboosted set, and the runt-then-edge row
+was missed (DR-30 in ``doc/design_review.rst``, and Runt then edge below).
+PM3 and PM8 are now twice the diode and that NMOS as wide as its PMOS
+(Sizing, above). Every figure of the table is rc at ss_hot but the last
+column, which is c on the same layout, from the ``signoff run`` of the CI
+run of commit f12e110 (``doc/ci_time.rst``).
+
+.. list-table:: Close edges with wire resistance at ss_hot, before and after (ns)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - before, rc
+     - after, rc
+     - after, c
+   * - delay_rise, VSSH 0
+     - 2.216
+     - 1.720
+     - 1.655
+   * - delay_fall, VSSH 0
+     - 1.769
+     - 1.833
+     - 1.740
+   * - delay_rise_after_slew
+     - 2.434
+     - 1.929
+     - 1.876
+   * - delay_fall_after_slew
+     - 1.893
+     - 1.980
+     - 1.897
+   * - short_pulse_settle, VSSH 0
+     - 2.125 or more (six of its eight slowest cases on c)
+     - 1.906 (2 ns high pulse, HSG at VDDH)
+     - 1.803
+   * - double_pulse_settle, VSSH 0
+     - 2.519 (0.2 ns high runt, 1.5 ns gap, HSG at VDDH)
+     - 2.159 (0.2 ns low runt, 1.5 ns gap, HSG at VDDH)
+     - 2.081 (0.15 ns low runt, 1 ns gap, HSG at VDDH)
+
+Before the change, the delays are the study of 1664813, and double_pulse is
+its 36 cases on the rc netlist of that layout (12 copies of the deck,
+2026-12-23). The same worst case read 2.5191 ns with ``signoff sim`` on
+031881e, whose grid differs from 1664813's only where a gap is exactly m5.2.
+The short_pulse figures are ngspice runs of copies of an ss_hot, VSSH 0
+short_pulse run deck, each cut to one of the eight cases that settle slowest
+on c, with the cells replaced by the rc extraction: before on the layout
+before the change, where six of the eight finished and the worst was a
+0.9 ns low pulse with HSG at VSSH (the other two were not rerun), and after
+on the deck of the CI run of f12e110 and the study's rc extraction, all eight
+(1.770 to 1.906 ns, 2026-12-23). After, the delays are the study, and
+double_pulse is all 36 cases, one a run with ``only``, on the layout of
+328e222, of which cases 19 to 24 (low runts with HSG at VDDH) read 2.10 to
+2.16 ns and every other case at most 1.99 ns.
+
+The set edges gain 0.5 ns and the runt-then-edge case 0.36 ns. The reset
+edges lose 64 ps of delay_fall and 87 ps after a slew. The reset does not use
+PM3, and the likely cost is the buffer NMOS's added gate capacitance on VY and
+drain capacitance on YB, which we did not split apart. The reset side now
+binds every delay at ss_hot on rc, and the slowest figure is the runt-then-edge
+case, 2.159 ns, which the aim of 2.3 ns holds with 0.14 ns to spare.
+
+Doubling PM3 and PM8 also doubles their overlap capacitance on the latch
+nodes, through which a slew injects charge. On c at ss_hot and 200 V/ns, a capacitor of 0, 10, 20, 30 or
+45 fF from DS or from DR to VSSL, in copies of the cmti run deck with the
+extractions of 031881e and 328e222 (ngspice, 2026-12-23), upset the same
+histories between the same steps on both layouts. high_rise_after failed
+with the capacitor on DR between 20 and 30 fF, and low_rise_after with it on
+DS between 10 and 20 fF. high_rise_after with 45 fF on DS read 1.894 V on the
+old layout and 2.234 V on the new. The change therefore costs no imbalance
+margin at these steps.
+
+A longer interface wire adds capacitance to both pulldown drains. With the
+cmti deck's own ``wire`` parameter (fF from each drain to VSSL), the rc study
+at ss_hot and 50 V/ns read:
+
+.. list-table:: Added interface wire, rc at ss_hot, 50 V/ns
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - wire on each drain (fF)
+     - delay_rise_after_slew (ns)
+     - delay_fall_after_slew (ns)
+     - drain above VDDH, those two histories (V)
+   * - 0
+     - 1.929
+     - 1.980
+     - 0.005
+   * - 5
+     - 2.197
+     - 2.208
+     - 0.464
+   * - 7
+     - 2.327
+     - 2.337
+     - 0.605
+   * - 8
+     - 2.394
+     - 2.408
+     - 0.668
+   * - 10
+     - 2.509
+     - 2.545
+     - 0.780
+
+Before the change, 5 fF more on DS alone took delay_rise_after_slew past
+2.5 ns. Now 5 fF on each drain leaves it 0.3 ns, and the delays after a slew
+pass 2.5 ns between 8 and 10 fF on each drain, the fall first. In these two
+histories the drain's rise above VDDH passes the 0.5 V of the
+interface_excursion stretch row between 5 and 7 fF. On rc at ss_hot the
+interface wires may therefore grow by about 5 fF a drain before a figure
+moves past its row. The other histories were not run with ``wire``. The rows
+run with ``wire`` = 0, and no row holds this.
+
+**Every corner.** The rc study of the present sizes, with c in brackets. The
+c figures are from the ``signoff run`` of the CI run of commit f12e110, on the
+same layout. At every corner but ss_hot the cmti margins ran on the histories
+just after an edge and the low-rise window (``only`` = 2, 4, 6, 7 and 9).
+At ss_hot all 13 ran, and there the after histories are the least of their
+kind, within 2 mV of the rest histories. The c figures are the rows, the
+least over every history. The drain column is the largest rise of a pulldown
+drain above VDDH, on rc over histories 2, 3, 4, 6, 7, 8 and 9 (3 and 8 are the
+largest at ss_hot) and on c over all 13. A cmti history ran about 3 to
+4 minutes on rc and a transfer run about 19 minutes, six to eight runs at a
+time.
 
 .. list-table:: Transfer with wire resistance, c in brackets (ns)
    :header-rows: 1
@@ -1000,210 +1137,215 @@ minutes, six runs at a time.
      - fall, VSSH 0
      - fall, VSSH 5
    * - tt
-     - 1.508 (1.438)
-     - 0.993 (0.921)
-     - 1.183 (1.102)
-     - 0.918 (0.834)
+     - 1.154 (1.102)
+     - 0.750 (0.687)
+     - 1.231 (1.151)
+     - 0.926 (0.842)
    * - ss_hot
-     - 2.216 (2.132)
-     - 1.466 (1.383)
-     - 1.769 (1.676)
-     - 1.352 (1.258)
+     - 1.720 (1.655)
+     - 1.120 (1.050)
+     - 1.833 (1.740)
+     - 1.363 (1.269)
    * - ff_cold
-     - 1.172 (1.116)
-     - 0.754 (0.692)
-     - 0.898 (0.832)
-     - 0.692 (0.618)
+     - 0.893 (0.856)
+     - 0.561 (0.503)
+     - 0.938 (0.874)
+     - 0.703 (0.627)
    * - sf_hot
-     - 1.760 (1.687)
-     - 1.209 (1.135)
-     - 1.414 (1.330)
-     - 1.107 (1.023)
+     - 1.314 (1.256)
+     - 0.901 (0.838)
+     - 1.467 (1.383)
+     - 1.129 (1.044)
    * - fs_cold
-     - 1.394 (1.336)
-     - 0.856 (0.786)
-     - 1.053 (0.982)
-     - 0.792 (0.710)
+     - 1.099 (1.056)
+     - 0.651 (0.588)
+     - 1.105 (1.039)
+     - 0.796 (0.713)
    * - ss_hot_hv
-     - 2.172 (2.090)
-     - 1.322 (1.242)
-     - 1.769 (1.680)
-     - 1.234 (1.143)
+     - 1.734 (1.670)
+     - 1.015 (0.947)
+     - 1.843 (1.755)
+     - 1.242 (1.150)
    * - ss_cold_hv
-     - 1.769 (1.675)
-     - 1.138 (1.046)
-     - 1.568 (1.457)
-     - 1.147 (1.039)
+     - 1.471 (1.388)
+     - 0.906 (0.826)
+     - 1.621 (1.507)
+     - 1.150 (1.041)
 
-.. list-table:: CMTI at 50 V/ns with wire resistance, c in brackets (margins and drain in V, delays in ns)
+.. list-table:: Delays after a slew at 50 V/ns with wire resistance, c in brackets (ns)
    :header-rows: 1
-   :widths: 13 13 13 13 13 13 13 13
+   :widths: 20 27 27 26
+
+   * - corner
+     - rise after slew
+     - fall after slew
+     - drain above VDDH, those two histories (V)
+   * - tt
+     - 1.314 (1.273)
+     - 1.353 (1.286)
+     - -0.028
+   * - ss_hot
+     - 1.929 (1.876)
+     - 1.980 (1.897)
+     - 0.005
+   * - ff_cold
+     - 1.008 (0.971)
+     - 1.028 (0.968)
+     - -0.132
+   * - sf_hot
+     - 1.419 (1.369)
+     - 1.538 (1.458)
+     - -0.205
+   * - fs_cold
+     - 1.250 (1.211)
+     - 1.228 (1.186)
+     - -0.072
+   * - ss_hot_hv
+     - 1.913 (1.859)
+     - 1.978 (1.902)
+     - -0.033
+   * - ss_cold_hv
+     - 1.606 (1.534)
+     - 1.718 (1.617)
+     - -0.249
+
+.. list-table:: CMTI at 200 V/ns with wire resistance, c in brackets (V)
+   :header-rows: 1
+   :widths: 15 17 17 17 17 17
 
    * - corner
      - high rise
      - high fall
      - low rise
      - low fall
-     - rise after slew
-     - fall after slew
      - drain above VDDH
    * - tt
-     - 2.461 (2.499)
-     - 2.470 (2.499)
-     - 2.467 (2.498)
-     - 2.470 (2.499)
-     - 1.673 (1.614)
-     - 1.288 (1.215)
-     - 0.071 (-0.029)
+     - 2.386 (2.495)
+     - 2.422 (2.496)
+     - 2.400 (2.497)
+     - 2.397 (2.495)
+     - 0.188 (-0.099)
    * - ss_hot
-     - 2.204 (2.248)
-     - 2.215 (2.248)
-     - 2.208 (2.248)
-     - 2.212 (2.248)
-     - 2.434 (2.362)
-     - 1.893 (1.806)
-     - 0.106 (-0.002)
+     - 2.125 (2.243)
+     - 2.174 (2.246)
+     - 2.153 (2.246)
+     - 2.132 (2.243)
+     - 0.224 (-0.069)
    * - ff_cold
-     - 2.716 (2.749)
-     - 2.723 (2.749)
-     - 2.720 (2.747)
-     - 2.725 (2.749)
-     - 1.284 (1.233)
-     - 0.976 (0.915)
-     - -0.033 (-0.129)
+     - 2.637 (2.746)
+     - 2.671 (2.746)
+     - 2.649 (2.746)
+     - 2.658 (2.746)
+     - 0.085 (-0.196)
    * - sf_hot
-     - 2.206 (2.248)
-     - 2.215 (2.248)
-     - 2.211 (2.248)
-     - 2.214 (2.249)
-     - 1.882 (1.813)
-     - 1.480 (1.398)
-     - -0.105 (-0.230)
+     - 2.125 (2.243)
+     - 2.171 (2.246)
+     - 2.152 (2.246)
+     - 2.134 (2.243)
+     - 0.020 (-0.289)
    * - fs_cold
-     - 2.715 (2.749)
-     - 2.727 (2.749)
-     - 2.720 (2.748)
-     - 2.724 (2.749)
-     - 1.552 (1.508)
-     - 1.156 (1.099)
-     - 0.030 (-0.061)
+     - 2.644 (2.746)
+     - 2.673 (2.747)
+     - 2.648 (2.747)
+     - 2.645 (2.746)
+     - 0.146 (-0.129)
    * - ss_hot_hv
-     - 2.707 (2.748)
-     - 2.717 (2.748)
-     - 2.711 (2.747)
-     - 2.715 (2.749)
-     - 2.362 (2.300)
-     - 1.884 (1.804)
-     - 0.067 (-0.043)
+     - 2.629 (2.743)
+     - 2.674 (2.746)
+     - 2.653 (2.746)
+     - 2.636 (2.744)
+     - 0.187 (-0.113)
    * - ss_cold_hv
-     - 2.714 (2.749)
-     - 2.726 (2.749)
-     - 2.720 (2.748)
-     - 2.724 (2.749)
-     - 1.915 (1.827)
-     - 1.659 (1.559)
-     - -0.148 (-0.243)
+     - 2.643 (2.746)
+     - 2.672 (2.747)
+     - 2.653 (2.747)
+     - 2.655 (2.746)
+     - -0.031 (-0.310)
 
-.. list-table:: CMTI at 200 V/ns with wire resistance, c in brackets (margins and drain in V, delays in ns)
+.. list-table:: Runt then edge with wire resistance: the slowest case on rc and on c (ns, with runt, gap and HSG)
    :header-rows: 1
-   :widths: 13 13 13 13 13 13 13 13
+   :widths: 14 22 21 22 21
 
    * - corner
-     - high rise
-     - high fall
-     - low rise
-     - low fall
-     - rise after slew
-     - fall after slew
-     - drain above VDDH
+     - VSSH 0, rc
+     - VSSH 0, c
+     - VSSH 5, rc
+     - VSSH 5, c
    * - tt
-     - 2.335 (2.494)
-     - 2.381 (2.497)
-     - 2.364 (2.497)
-     - 2.356 (2.495)
-     - 1.674 (1.612)
-     - 1.288 (1.216)
-     - 0.345 (-0.033)
+     - 1.492 (low 0.15, 1, VDDH)
+     - 1.212 (low 0.15, 1, VDDH)
+     - 1.148 (low 0.15, 0.6, VDDH)
+     - 0.986 (low 0.15, 0.6, VDDH)
    * - ss_hot
-     - 2.060 (2.242)
-     - 2.138 (2.247)
-     - 2.112 (2.247)
-     - 2.087 (2.243)
-     - 2.433 (2.357)
-     - 1.892 (1.805)
-     - 0.390 (-0.001)
+     - 2.159 (low 0.2, 1.5, VDDH)
+     - 2.081 (low 0.15, 1, VDDH)
+     - 1.646 (low 0.2, 1, VDDH)
+     - 1.516 (low 0.2, 1, VDDH)
    * - ff_cold
-     - 2.595 (2.746)
-     - 2.631 (2.747)
-     - 2.622 (2.747)
-     - 2.619 (2.747)
-     - 1.285 (1.240)
-     - 0.976 (0.911)
-     - 0.244 (-0.127)
+     - 1.011 (low 0.15, 0.6, VDDH)
+     - 0.908 (low 0.15, 0.6, VDDH)
+     - 0.862 (low 0.2, 0.6, VDDH)
+     - 0.743 (low 0.15, 0.6, VDDH)
    * - sf_hot
-     - 2.065 (2.242)
-     - 2.135 (2.246)
-     - 2.108 (2.246)
-     - 2.090 (2.244)
-     - 1.883 (1.812)
-     - 1.480 (1.396)
-     - 0.191 (-0.225)
+     - 1.687 (low 0.15, 1, VDDH)
+     - 1.630 (low 0.15, 1, VDDH)
+     - 1.367 (high 0.15, 0.6, VDDH)
+     - 1.277 (low 0.15, 0.6, VDDH)
    * - fs_cold
-     - 2.596 (2.746)
-     - 2.636 (2.747)
-     - 2.621 (2.747)
-     - 2.616 (2.746)
-     - 1.552 (1.503)
-     - 1.156 (1.101)
-     - 0.307 (-0.059)
+     - 1.243 (low 0.15, 1, VDDH)
+     - 1.060 (low 0.15, 1, VDDH)
+     - 0.971 (low 0.15, 0.6, VDDH)
+     - 0.858 (low 0.15, 0.6, VDDH)
    * - ss_hot_hv
-     - 2.570 (2.743)
-     - 2.633 (2.747)
-     - 2.610 (2.746)
-     - 2.592 (2.744)
-     - 2.364 (2.292)
-     - 1.884 (1.803)
-     - 0.354 (-0.046)
+     - 2.188 (low 0.2, 1.5, VDDH)
+     - 2.122 (low 0.15, 1, VDDH)
+     - 1.515 (low 0.2, 1, VDDH)
+     - 1.394 (low 0.2, 1, VDDH)
    * - ss_cold_hv
-     - 2.594 (2.745)
-     - 2.639 (2.747)
-     - 2.623 (2.747)
-     - 2.617 (2.746)
-     - 1.913 (1.827)
-     - 1.659 (1.555)
-     - 0.131 (-0.241)
+     - 1.814 (low 0.2, 1, VDDH)
+     - 1.697 (low 0.2, 1, VDDH)
+     - 1.361 (low 0.25, 1, VDDH)
+     - 1.239 (low 0.2, 1, VDDH)
 
-With wire resistance every row of the transfer and cmti benches holds at
-every corner. The cmti margins at
-200 V/ns stay within 8.1 % of their c figures (the aim was 10 %), the worst
-being high rise at ss_hot (2.060 against 2.242 V) and at sf_hot (7.9 %), and
-the pulldown drains rise at most 0.390 V above VDDH (ss_hot, 200 V/ns),
-under the 0.5 V of the interface_excursion stretch row, which reads 0.106 V
-at 50 V/ns. Wire resistance adds 55 to 111 ps to every delay of the transfer
-bench and 44 to 104 ps to the delays after a slew. The figure nearest its limit is
-delay_rise_after_slew at ss_hot, 2.434 ns against 2.5 ns (2.362 ns on c).
+With wire resistance every row of the transfer, cmti and double_pulse benches
+holds at every corner on the runs above. The cmti margins at 200 V/ns stay
+within 5.3 % of their c figures (8.1 % on the layout of 1664813), the worst
+being high rise at ss_hot and at sf_hot (2.125 against 2.243 V), and the
+pulldown drains rise at most 0.224 V above VDDH (ss_hot, 200 V/ns), under
+the 0.5 V of the interface_excursion stretch row. Wire resistance adds 37 to
+114 ps to every delay of the transfer bench and 37 to 101 ps to the delays
+after a slew. The slowest figure with wire resistance at each corner is the
+runt-then-edge case at tt (1.492 ns), ss_hot (2.159 ns), sf_hot (1.687 ns),
+ss_hot_hv (2.188 ns) and ss_cold_hv (1.814 ns), and the delay after a slew
+at ff_cold (fall, 1.028 ns) and fs_cold (rise, 1.250 ns). The slowest of all
+is 2.188 ns, at ss_hot_hv with VSSH 0, under the 2.3 ns we aimed for.
 
-**Runt then edge.** Beyond the study's two benches, the double_pulse deck of
-the CI run above at ss_hot with VSSH 0 was rerun with ngspice on the rc
-netlist of the same layout, its 36 cases split over 12 copies of the deck
-(2026-12-23). The worst case, a 0.2 ns high runt, a 1.5 ns gap and HSG at
-VDDH, settles in 2.519 ns, past the 2.5 ns of double_pulse_settle, against
-2.349 ns for the same case on c, where the worst is 2.412 ns; the 0.15 ns
-runt reads 2.500 ns. The row is met on the extraction that the block is
-signed off on, and missed by 19 ps on the one that this datasheet trusts. In
-copies of the rc netlist with every resistor under 1 kohm set to 1 mohm, the
-case read 2.472 ns with that done on VDDL and VSSL and 2.474 ns with it done
-on the signal nets; the copy with it done on VDDH and VSSH had not finished
-after about five minutes and was stopped. No one part of the wiring holds the 170 ps,
-so no repair was tried. The stand-in does not hold this row: the 36 cases
-take about 70 minutes of one core on rc. It stays open (Open, below). The
-short_pulse rows were not run with wire resistance.
+The runt table ran, at each corner and VSSH but ss_hot with VSSH 0, the three
+cases that settle slowest on c (from ``signoff sim signoff/level_shifter.toml
+double_pulse --at vssh=0,5`` at each corner, 2026-12-23), one a run. Wire
+resistance can reorder the cases: at ss_hot with VSSH 0, where all 36 ran,
+the slowest on rc was the second slowest on c, and at tt the 0.15 ns runts
+moved by 0.24 to 0.28 ns against about 0.1 ns for the others, so a case
+outside the three may be slower on rc at another corner. The short_pulse rows
+ran with wire resistance only at ss_hot with VSSH 0 (above).
 
-What is left between rc and c, 4.8 to 8.1 % of the margin at ss_hot and
-200 V/ns, was bounded with copies of the rc netlist, on high_rise_after at
-ss_hot and 200 V/ns (ngspice on the study's run deck, 2026-12-23). As
-extracted it reads 2.060 V, and on c 2.242 V. With every resistor of 1 kohm
-or more set to 1 ohm, which makes the well and tap meshes ideal and leaves the
+**Runt then edge before the change.** On the layout of 1664813, the
+double_pulse deck of that CI run at ss_hot with VSSH 0, rerun with ngspice on
+the rc netlist, its 36 cases split over 12 copies of the deck (2026-12-23),
+gave 2.519 ns for a 0.2 ns high runt, a 1.5 ns gap and HSG at VDDH, past the
+2.5 ns of double_pulse_settle, against 2.349 ns for the same case on c. The
+0.15 ns runt read 2.500 ns. In copies of the rc netlist with every resistor
+under 1 kohm set to 1 mohm, the case read 2.472 ns with that done on VDDL and
+VSSL and 2.474 ns with it done on the signal nets. The copy with it done on
+VDDH and VSSH had not finished after about five minutes and was stopped. No
+one part of the wiring held the 170 ps, so the repair was the faster set
+edge above (DR-30).
+
+On the layout of 1664813, what was left between rc and c, 4.8 to 8.1 % of
+the margin at 200 V/ns, was bounded with copies of the rc netlist, on
+high_rise_after at ss_hot and 200 V/ns (ngspice on the first study's run
+deck, 2026-12-23). As extracted it read 2.060 V, and on c 2.242 V. With
+every resistor of 1 kohm or more set to 1 ohm, which makes the well and tap meshes ideal and leaves the
 metal as extracted, it read 2.239 V. With every resistor under 1 kohm set to
 10 mohm, which makes the metal ideal and leaves the wells, it read 2.242 V.
 The loss is therefore the drop of the tub's displacement current along the
@@ -1218,12 +1360,15 @@ cells' own met1 and met2 ties, which we infer but did not split apart.
 signoff's rc extraction at ss_hot, in CI beside the main run, with rows of our
 own at the specification's limits: delay_rise at VSSH 0, the four binding cmti
 cases at 50 V/ns, each on the history just after an edge (the one that wire
-resistance moves most at ss_hot, by 34 to 44 mV, although the rest history
-is never more than 0.5 mV behind it), and delay_rise_after_slew, the figure
-nearest its limit with wire resistance. The transfer and the four margins run
-a short form with a 100 ps step ceiling (``ceiling`` in both decks);
-delay_rise_after_slew keeps the cmti deck's 50 ps, because a 100 ps ceiling
-moved it by 27 ps at ss_hot on an earlier layout (``doc/ci_time.rst``).
+resistance moved most at ss_hot on the layout of 1664813, by 34 to 44 mV,
+although the rest history was never more than 0.5 mV behind it),
+delay_rise_after_slew, and the runt-then-edge case that is slowest with wire
+resistance at ss_hot, a 0.2 ns low runt, a 1.5 ns gap and HSG at VDDH (case
+24 of the double_pulse deck, ``only`` = 24). Every row runs a short form of its
+bench with a 100 ps step ceiling (``ceiling`` in the transfer, cmti and
+double_pulse decks). The stand-in does not hold delay_fall_after_slew, which
+is now the slower delay after a slew at ss_hot (1.980 ns), or the
+runt-then-edge case at ss_hot_hv, 29 ps slower than at ss_hot.
 
 .. list-table:: The stand-in's short form against the full form, rc at ss_hot
    :header-rows: 1
@@ -1233,33 +1378,40 @@ moved it by 27 ps at ss_hot on an earlier layout (``doc/ci_time.rst``).
      - short form
      - full form
    * - rc_delay_rise (ns)
-     - 2.245
-     - 2.216
+     - 1.736
+     - 1.720
    * - rc_cmti_high_rise, high_rise_after (V)
-     - 2.205
-     - 2.204
+     - 2.223
+     - 2.222
    * - rc_cmti_high_fall, high_fall_after (V)
-     - 2.215
-     - 2.215
+     - 2.231
+     - 2.232
    * - rc_cmti_low_rise, low_rise_after (V)
-     - 2.210
-     - 2.208
+     - 2.225
+     - 2.224
    * - rc_cmti_low_fall, low_fall_after (V)
-     - 2.220
-     - 2.212
+     - 2.229
+     - 2.226
    * - rc_delay_rise_after_slew (ns)
-     - 2.434
-     - 2.434
+     - 1.967
+     - 1.929
+   * - rc_double_pulse_settle (ns)
+     - 2.214
+     - 2.159
 
-The short form reads delay_rise 28 ps long and the low-fall margin 8 mV high;
-both are far from their limits. The short form is the first column of
-``signoff run signoff/level_shifter_rc.toml`` on 2026-12-22 (commit 9aaea33,
-``taskset -c 0,1``, 7 min 49 s alone), the full form the study.
+The short form reads delay_rise 16 ps long, the delay after a slew 37 ps long
+and the runt-then-edge case 55 ps long, and every margin within 3 mV of the
+full form. Each delay errs long, and the longest is 0.29 ns inside its limit.
+The short form is the first column of ``signoff run
+signoff/level_shifter_rc.toml`` in the 2-core CI run of commit 9a4ee75
+(``doc/ci_time.rst``), the full form the study. Before that commit the last
+two rows ran the benches' own 50 ps ceiling and read 1.929 and 2.159 ns in
+the CI run of f12e110, as the study does.
 
 **Where the time goes.** One history at ss_hot was rerun from its run deck
 with ngspice 45 and ``rusage all`` after the transient, on one thread, while
 other runs shared the machine (2026-12-22 and 23): high_rise_after at 50 V/ns
-on the drawn layout unless a row says otherwise. The KLU and pivrel rows ran
+on the layout of 1664813 unless a row says otherwise. The KLU and pivrel rows ran
 high_rise_rest on the layouts named.
 
 .. list-table:: One cmti history, one thread
@@ -1328,7 +1480,8 @@ above 10 kohm cut two thirds and moved the margin by 3.4 mV, but either is
 a netlist of our own and not signoff's extraction, so the stand-in does not
 use it. On the layout side, the grid's stacks and
 strips add resistors: the bars layout had 31,265 with stacks at least 3 um
-apart and 29,640 with 6 um, and the layout without a grid 25,518. We did not
+apart and 29,640 with 6 um, and the layout without a grid 25,518. The present
+layout's rc netlist holds 31,635, of which 11,343 are above 1 Mohm. We did not
 try a layout with fewer well tiles. The whole row set on rc, about 33 hours
 of one core, cannot fit CI, so the block stays on c at every corner and
 ``release1:view:rc_extraction`` stays open.
@@ -1827,6 +1980,12 @@ Open
   receiver's N1 overshoot and the 5.5 V supply itself, and the pulse
   generator's gate drivers reach 2.01 V at fs_cold against their 1.95 V
   rating.
-- delay_rise keeps 0.37 ns to its limit at ss_hot on the extraction without
-  wire resistance and 0.28 ns with it, and delay_rise_after_slew 0.14 and
-  0.07 ns (Wire resistance above).
+- With wire resistance the slowest figure is the runt-then-edge case,
+  2.188 ns at ss_hot_hv and 2.159 ns at ss_hot, and the delays after a slew
+  keep 0.52 ns to their limit at ss_hot. About 5 fF more interface wire on
+  each drain takes the drains' rise above VDDH past the 0.5 V of the
+  interface_excursion stretch row, and 8 to 10 fF takes the delays after a
+  slew past 2.5 ns (rc, ss_hot, Wire resistance above).
+- With wire resistance the runt-then-edge cases ran only c's three slowest
+  at each corner and VSSH but ss_hot with VSSH 0, and the short_pulse rows
+  only their eight slowest cases at ss_hot with VSSH 0.
