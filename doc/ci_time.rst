@@ -50,7 +50,7 @@ share a run.
      - 14
      - 36 transients of 20 ns (30 ns until 53c71ab, 68.7 s then at ss_hot, VSSH 0, ``signoff sim``, one thread, alone)
    * - doubled_mirror fault
-     - none in CI, it runs with ``--release`` only (``doc/doubling.rst``)
+     - one in every CI run since 2026-12-23; its patch stops in ``make all`` (listed in ``signoff/pending``)
      - 0
      - as short_pulse
    * - all of ``signoff/level_shifter.toml``

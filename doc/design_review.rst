@@ -557,10 +557,10 @@ leaves twice the decaying current on VY when a reset follows it.
        netlist at ss_hot, failed the short-pulse, runt-then-edge or cmti rows.
      - minor
      - A listed miss, with its margins in ``doc/doubling.rst``. The fault runs
-       with ``--release`` only, so it holds the release. The design is not
-       weakened to catch it.
-     - The ``doubled_mirror`` [[fault]] of ``signoff/level_shifter.toml``
-       (``release = true``).
+       in every CI run and stands in ``signoff/pending``, because no row
+       catches it and its patch no longer builds with the supply grid. The
+       design is not weakened to catch it.
+     - The ``doubled_mirror`` [[fault]] of ``signoff/level_shifter.toml``.
    * - DR-30
      - With wire resistance an unboosted set after a runt settles late
      - Found by a probe after the supply grid: the double_pulse deck of a CI

@@ -268,8 +268,10 @@ margins in V.
 At ff_cold and 200 V/ns every doubling kept its margins within 0.4 mV of the
 clean block's 2.745 V. No doubling fails a row of the block, so the
 doubled_mirror fault stands as a listed miss with these margins. It stays in
-``signoff/level_shifter.toml`` and runs with ``--release``, where it fails and
-holds the release. The design is not weakened to catch it. A row on the cmti
+``signoff/level_shifter.toml``, runs in every CI run and stands in
+``signoff/pending``. Its patch no longer builds: with NM8 doubled, ``make
+all`` stops in the supply grid with "a VSSH bar ... is narrower than m5.1".
+The design is not weakened to catch it. A row on the cmti
 bench with a drain imbalance (its ``wire`` parameter) could catch it, and
 that axis belongs to the study of ``release1:study:cmti_sweep``
 (``doc/design_review.rst``, DR-27).

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import built_bench, reads, simulate_logged, with_params
+from conftest import built_bench, reads, simulate_logged
 
 DECK = "build/benches/short_pulse.spice"
 LIMIT_NS = 2.5
@@ -71,21 +71,3 @@ def test_the_slower_hsg_level_sets_the_settle_time(bench, tmp_path, shifter, slo
         assert reads(settle, 1.3 if hsg == slow_hsg else 0.8), (high, hsg, width)
     for name in SETTLES:
         assert reads(figures[name], 1.3)
-
-
-# STEP CEILING
-# The stand-in's output edges are VIN's ramps, delayed, so a 100 ps short form reads the same settle times.
-def test_short_form_gives_the_same_settle_times(bench, tmp_path):
-    status, figures, settles = simulate(with_params(bench, ceiling="100p"), "slow_fall_pulse_shifter.spice", tmp_path)
-    assert status == 0
-    assert len(settles) == RUNS
-    assert reads(figures["settle_high_pulse_ns"], 1.3)
-    assert reads(figures["settle_low_pulse_ns"], 0.8)
-
-
-@pytest.mark.parametrize("ceiling", ["4p", "1.1n", "0"])
-def test_ceiling_out_of_range_fails(bench, tmp_path, ceiling):
-    status, figures, settles = simulate(with_params(bench, ceiling=ceiling), "slow_fall_pulse_shifter.spice", tmp_path)
-    assert status != 0
-    assert not settles
-    assert not set(figures) & set(SETTLES)

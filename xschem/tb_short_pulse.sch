@@ -48,23 +48,15 @@ C {code_shown.sym} 60 340 0 0 {name=shifter only_toplevel=false value=".param vd
 x1 VIN VDDL VSSL VDDH VSSH HSG VOUT mux_level_shifter
 * Start in the state before the pulse; the latch has no power-up state of its own.
 .ic v(x1.vx)=\{vssh+vfloat*high\} v(x1.vy)=\{vssh+vfloat*(1-high)\}
-.options method=gear
-
-* STEP CEILING
-* The bench steps at most 50 ps. A short form may raise it.
-.param ceiling=50p
-.csparam ceiling=\{ceiling\}"}
+.options method=gear"}
 C {code_shown.sym} 60 560 0 0 {name=measure only_toplevel=false value=".control
 * The widths step 40 ps through the edge detectors' re-arm band (0.06 to 0.25 ns) and cover each corner's
-* slowest widths in the full sweep (doc/mux_level_shifter.rst).
+* slowest widths in the full sweep (doc/mux_level_shifter.rst). The 50 ps ceiling moved no settle time by more
+* than 20 ps against a 20 ps ceiling.
 let settle_ns = -1
 let settle_high_pulse_ns = -1
 let settle_low_pulse_ns = -1
 let excursion_v = -1
-if (ceiling lt 5e-12) + (ceiling gt 1e-9)
-  echo short pulse bench: a step ceiling of $&ceiling s is outside 5 ps to 1 ns
-  quit 1
-end
 foreach high 1 0
   foreach hsg 1 0
     foreach width 0.06 0.1 0.14 0.18 0.22 0.3 0.5 0.7 0.9 1.2 1.5 2
@@ -73,7 +65,7 @@ foreach high 1 0
       alterparam width = $width
       reset
       * The last edge comes by 7 ns, so 20 ns watches VOUT for 10 ns past the row's 2.5 ns.
-      tran 5p 20n 0 $&ceiling
+      tran 5p 20n 0 50p
       let output = v(vout) - v(vssh)
       let span = v(vddh)[0] - v(vssh)[0]
       let input_half = (v(vddl)[0] - v(vssl)[0])/2
