@@ -155,7 +155,8 @@ Findings
        hand figure. The pulse is as short as the slow corners allow, and a
        miss is printed with its best figure.
      - The energy stretch row, run on the schematic by ``signoff run``
-       (missed at every corner, 6.5 to 20.7 pJ, see
+       (missed at every corner, 6.5 to 20.7 pJ over the bench's window, a
+       lower bound, see
        ``doc/mux_level_shifter.rst``), and
        ``tests/test_transfer_bench.py::test_energy_matches_the_drawn_charge``,
        which holds the bench's figure to the hand formula within 3 % at VSSH
@@ -588,3 +589,10 @@ leaves twice the decaying current on VY when a reset follows it.
        ceiling that reads 2.214 ns), ``double_pulse_settle`` on the
        extraction without wire resistance at every corner, and the rc study
        in ``doc/mux_level_shifter.rst`` (Wire resistance).
+   * - DR-31
+     - Lost rise at fs hot, low VDDL
+     - One of 40 mismatch samples at fs, 125 C, VDDL 1.60 V, vfloat 4.5 V,
+       VIN from a kit buffer, loses a rise 7 ns after a redundant reset.
+     - serious
+     - None yet.
+     - ``release1:open:lost_rise_fs_hot``

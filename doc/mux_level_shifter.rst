@@ -34,7 +34,7 @@ block below). The sections on the schematic record how the sizes were set.
    * - VIN
      - low side
      - in
-     - PWM input, 0 to VDDL
+     - PWM input, 0 to VDDL, driven by a logic gate (see Operation)
    * - VDDL
      - low side
      - supply
@@ -59,6 +59,23 @@ block below). The sections on the schematic record how the sizes were set.
      - floating
      - out
      - level-shifted output, VSSH to VDDH
+
+Operation
+---------
+
+VIN must be driven by a logic gate on VDDL. Every delay and settle figure of
+this note is taken with VIN from an ideal source, with 100 ps edges on the
+transfer and cmti benches and 40 ps edges on the short-pulse and runt-then-edge
+benches. A slow VIN edge can fire both pulse gates, and VOUT can then switch
+more than once on one edge. A kit buffer's edges are slower than the benches'
+and lengthen the delays at the slow corners.
+
+VOUT is not defined after power-up. A pulse-triggered latch takes VIN's state
+only at an edge, so VOUT can come up high with VIN low, and it is defined once
+VIN has risen and fallen with both supplies up. The high-side switch must be
+held off until then. In a half-bridge whose bootstrap is charged through the
+low-side switch, a high VOUT at power-up would turn the high side on against
+the low side.
 
 Signal path
 -----------
@@ -541,10 +558,23 @@ commit 328e222 (PM3 and PM8 at twice the diode and the wider buffer NMOS, see
 Sizing), on Magic's extraction of the block with wire capacitance and no wire
 resistance (``parasitics = "c"``, see Wire resistance below), except where a
 paragraph names another run. Its verdict was SIGNOFF PASS, and every binding
-row is met at every corner. That run stepped the cmti deck at 50 ps and ran
-each short-pulse and runt-then-edge case for 30 ns. CI now runs the cmti
-deck at 100 ps and those cases for 20 ns, and ``doc/ci_time.rst`` compares
-the two at every corner.
+row is met at the seven corners that configuration runs. That run stepped
+the cmti deck at 50 ps and ran each short-pulse and runt-then-edge case for
+30 ns. CI now runs the cmti deck at 100 ps and those cases for 20 ns, and
+``doc/ci_time.rst`` compares the two at every corner.
+
+Between those corners a rising edge was seen lost. At fs, 125 C, VDDL 1.60 V
+and vfloat 4.5 V, a crossing of the ranges that the corner list leaves out,
+one of 40 mismatch samples was run with VIN from the kit's
+sky130_fd_sc_hd__buf_4 on VDDL. The latch stood in S0 with HSG at VDDH, VIN
+fell (a redundant reset) and rose 7 ns later. VOUT crossed half way after
+more than 2.5 ns and then fell back while VIN stayed high, so the high-side
+switch would stay off for the whole on-time. The unboosted set meets the
+enabled reset pair while the reset side's PMOS diode is still recovering,
+the set pulse ends with the latch near its midpoint, and the holding side
+wins. None of the project's benches runs this crossing, mismatch on the
+delays, or VIN from a logic gate. The case stands in ``signoff/pending`` as
+``release1:open:lost_rise_fs_hot``.
 
 .. list-table:: Transfer (ns, and pJ for the energy stretch row)
    :header-rows: 1
@@ -615,6 +645,13 @@ pulses are 0.41 to 1.02 ns long (``doc/pulse_generator.rst``), about 2.8
 times the schematic's, so the energy is 14.2 to 38.6 pJ and the stretch row
 stays missed by 2.8 to 7.7 times. The doubled PMOS copies raised it by 1.3 to
 5.0 pJ at each point against 12.9 to 33.6 pJ before, with the wider buffer NMOS.
+
+The energy is counted over the transfer bench's window only, from 4 to
+64 ns, which ends 19 ns after the falling edge. The block keeps drawing
+current for microseconds after each edge, because a pulse leaves a PMOS
+mirror diode below VDDH to recover through its own sub-uA current while its
+copies hold the NMOS diode up and pull on the latch. That tail is left out,
+so every energy figure of this note is a lower bound.
 
 .. list-table:: CMTI at 50 V/ns, plateau 1.5 V (margins in V, delays in ns)
    :header-rows: 1
@@ -746,11 +783,11 @@ The drain stress row is held by the set pulldown MS, whose drain sits at VDDH
 less the diode's Vsg while VSSH is parked at 5 V. The
 gate stress stretch row is missed where vfloat is 5 V or more, through the
 receiver's MN2, whose gate N1 overshoots VDDH as HSG rises (6.14 V gate to
-source at ss_hot_hv), as on the schematic. The thin-oxide gate drivers of the
-pulse generator reached 2.01 V at fs_cold through their own capacitance in
-the first generator (``doc/pulse_generator.rst``, not run again for the
-present one), above the 1.95 V rating, but the receiver's figure is the
-worse one and is the one printed. The stress rule reads a thick
+source at ss_hot_hv), as on the schematic. The pulse generator's thin-oxide
+devices also pass their 1.95 V rating at fs_cold, where VDDL is 1.95 V, because
+node S1 of the set chain is kicked above VDDL when VIN rises
+(``doc/pulse_generator.rst``). The row reads every device, and the
+receiver's figure is the worse one and is the one printed. The stress rule reads a thick
 device by polarity on both diffusions, because Magic lists the two diffusions
 of a symmetric device in either order.
 
@@ -1943,7 +1980,9 @@ added 0.25 ns to the rising edge and almost nothing to the falling one.
 Energy
 ------
 
-Every corner misses the 5 pJ stretch row, by 1.4 to 4.2 times (6.8 to 20.9 pJ). The hand figure
+Every corner misses the 5 pJ stretch row, by 1.4 to 4.2 times (6.8 to
+20.9 pJ, over the transfer bench's window and therefore a lower bound, see
+Results on the extracted block). The hand figure
 of the energy budget, (VDDH above ground + 2 vfloat) times the pulse charge
 (the feed is 2:1 here), gives about 1.4 pJ at tt with VSSH 0 (0.43 mA for
 0.22 ns, 15 V). With the first netlists, which had no junctions, the bench
@@ -1969,17 +2008,25 @@ agrees within 0.1 %.
 Open
 ----
 
+- At fs, 125 C, VDDL 1.60 V and vfloat 4.5 V, a crossing of the ranges, a
+  rising edge 7 ns after a redundant reset with HSG at VDDH was seen lost in
+  one of 40 mismatch samples with VIN from a kit buffer
+  (``release1:open:lost_rise_fs_hot``, Results on the extracted block). The
+  crossings and mismatch on the delays are not run by any bench of the
+  project.
 - The block is signed off on the extraction without wire resistance, because
   the one with it cannot be simulated within CI's time (Wire resistance
   above). ``release1:view:rc_extraction`` in ``signoff/pending`` holds this,
   and the rc stand-in holds delay_rise, delay_rise_after_slew, the four
   cmti cases and the slowest runt-then-edge case with wire resistance at
   ss_hot in CI.
-- The energy stretch row is missed at every corner (14.2 to 38.6 pJ).
+- The energy stretch row is missed at every corner (14.2 to 38.6 pJ). The
+  figure counts the transfer bench's window only and leaves out the mirrors'
+  tail after each edge, so it is a lower bound.
 - The gate stress stretch row is missed at five corners, through the
-  receiver's N1 overshoot and the 5.5 V supply itself, and the pulse
-  generator's gate drivers reach 2.01 V at fs_cold against their 1.95 V
-  rating.
+  receiver's N1 overshoot and the 5.5 V supply itself. The present pulse
+  generator's thin-oxide devices exceed their 1.95 V rating at fs_cold
+  through node S1, which is kicked above VDDL when VIN rises.
 - With wire resistance the slowest figure is the runt-then-edge case,
   2.188 ns at ss_hot_hv and 2.159 ns at ss_hot, and the delays after a slew
   keep 0.52 ns to their limit at ss_hot. About 5 fF more interface wire on

@@ -618,8 +618,15 @@ rising edge at every corner. GS rises from 10 to 90 % in 67 to 114 ps.
 Overshoot
 ~~~~~~~~~
 
-This subsection and the next were written for the first generator, with one
-shared chain, and their runs were not made again for the present one.
+With the present generator, node S1 of the set chain is kicked above VDDL
+when VIN rises, and the thin-oxide devices on S1 exceed their 1.95 V rating
+at fs_cold, where VDDL is 1.95 V. The block's stress row prints only its worst
+device, which is the HSG receiver's (``doc/mux_level_shifter.rst``), so no
+figure for S1 is given here.
+
+The rest of this subsection and the next were written for the first
+generator, with one shared chain, and their runs were not made again for the
+present one. Their figures are not the present generator's.
 
 Both gates reach vdd and overshoot where SETB or RESETB rises at the end of
 the pulse, which couples into GS or GR through the driver's own gate-drain
