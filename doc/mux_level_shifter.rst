@@ -65,8 +65,8 @@ Operation
 
 VIN must be driven by a logic gate on VDDL. Every delay and settle figure of
 this note is taken with VIN from an ideal source, with 100 ps edges on the
-transfer and cmti benches and 40 ps edges on the short-pulse and runt-then-edge
-benches. A slow VIN edge can fire both pulse gates, and VOUT can then switch
+transfer and cmti benches and 40 ps edges on the short-pulse and
+runt-then-edge benches. A slow VIN edge can fire both pulse gates, and VOUT can then switch
 more than once on one edge. A kit buffer's edges are slower than the benches'
 and lengthen the delays at the slow corners.
 
@@ -784,12 +784,12 @@ less the diode's Vsg while VSSH is parked at 5 V. The
 gate stress stretch row is missed where vfloat is 5 V or more, through the
 receiver's MN2, whose gate N1 overshoots VDDH as HSG rises (6.14 V gate to
 source at ss_hot_hv), as on the schematic. The pulse generator's thin-oxide
-devices also pass their 1.95 V rating at fs_cold, where VDDL is 1.95 V, because
-node S1 of the set chain is kicked above VDDL when VIN rises
+devices also pass their 1.95 V rating at fs_cold, where VDDL is 1.95 V,
+because node S1 of the set chain is kicked above VDDL when VIN rises
 (``doc/pulse_generator.rst``). The row reads every device, and the
-receiver's figure is the worse one and is the one printed. The stress rule reads a thick
-device by polarity on both diffusions, because Magic lists the two diffusions
-of a symmetric device in either order.
+receiver's figure is the worse one and is the one printed. The stress rule
+reads a thick device by polarity on both diffusions, because Magic lists the
+two diffusions of a symmetric device in either order.
 
 Short pulses
 ~~~~~~~~~~~~
@@ -2008,25 +2008,22 @@ agrees within 0.1 %.
 Open
 ----
 
-- At fs, 125 C, VDDL 1.60 V and vfloat 4.5 V, a crossing of the ranges, a
-  rising edge 7 ns after a redundant reset with HSG at VDDH was seen lost in
-  one of 40 mismatch samples with VIN from a kit buffer
-  (``release1:open:lost_rise_fs_hot``, Results on the extracted block). The
-  crossings and mismatch on the delays are not run by any bench of the
-  project.
+- A rising edge 7 ns after a redundant reset was seen lost at fs, 125 C,
+  VDDL 1.60 V and vfloat 4.5 V, in one of 40 mismatch samples with VIN from a
+  kit buffer (``release1:open:lost_rise_fs_hot``, Results on the extracted
+  block).
 - The block is signed off on the extraction without wire resistance, because
   the one with it cannot be simulated within CI's time (Wire resistance
   above). ``release1:view:rc_extraction`` in ``signoff/pending`` holds this,
   and the rc stand-in holds delay_rise, delay_rise_after_slew, the four
   cmti cases and the slowest runt-then-edge case with wire resistance at
   ss_hot in CI.
-- The energy stretch row is missed at every corner (14.2 to 38.6 pJ). The
-  figure counts the transfer bench's window only and leaves out the mirrors'
-  tail after each edge, so it is a lower bound.
+- The energy stretch row is missed at every corner (14.2 to 38.6 pJ over the
+  bench's window, a lower bound).
 - The gate stress stretch row is missed at five corners, through the
   receiver's N1 overshoot and the 5.5 V supply itself. The present pulse
   generator's thin-oxide devices exceed their 1.95 V rating at fs_cold
-  through node S1, which is kicked above VDDL when VIN rises.
+  through node S1.
 - With wire resistance the slowest figure is the runt-then-edge case,
   2.188 ns at ss_hot_hv and 2.159 ns at ss_hot, and the delays after a slew
   keep 0.52 ns to their limit at ss_hot. About 5 fF more interface wire on
